@@ -1,0 +1,67 @@
+# lilac-lumen build and test
+
+CELLS := bias rgc postamp trimdac buffer comparator
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold
+
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+# benches' scripts run under signoff and need the same interpreter
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup netlists rtl stimulus test unit signoff system op clean
+
+all: setup netlists rtl stimulus
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so an empty subcircuit also fails here
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(@D) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/calibration.vvp
+
+build/rtl/calibration.vvp: rtl/calibration.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+stimulus: build/stim/eye.sp build/stim/system.sp
+
+build/stim/eye.sp build/stim/system.sp &: tools/stimulus.py lumen/prbs.py lumen/stimulus.py
+	$(PYTHON) tools/stimulus.py build/stim
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: all unit signoff
+
+# the whole receiver at one corner: power-up, trim and 10 uA data
+system: all
+	signoff sim signoff/receiver.toml system --corner $(CORNER)
+
+# operating points at 0 and 500 uA at every corner
+op: all
+	@for corner in $(CORNERS); do signoff sim signoff/receiver.toml op --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,43 @@
+* calibration: power-up, dark input, offset trim by the logic in d_cosim
+.include $ROOT/cells/receiver.spice
+.include $ROOT/benches/include/frontend.sp
+.include $ROOT/benches/include/logic.sp
+
+vsupply supply vss pwl(0 0 100n {vdd})
+rsupply supply vdd 0.5
+ipd pd vss dc 0
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.rgc_out) v(xdut.xpostamp.avg)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 0.2n 1.15u 0 0.2n uic
+let diff = v(outp) - v(outn)
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let average_error = v(xdut.xpostamp.avg) - v(xdut.rgc_out)
+
+* untrimmed: mid-code, settle over, just before the first compare
+meas tran first_compare when v(compare)=$&half rise=1
+meas tran untrimmed find diff at=first_compare
+meas tran average_lag find average_error at=first_compare
+
+* trimmed: 100 ns after done, averaged over 40 ns
+meas tran done_at when v(done)=$&half rise=1
+let hold_start = done_at + 60n
+let hold_stop = done_at + 100n
+meas tran trimmed avg diff from=$&hold_start to=$&hold_stop
+let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / v(vdd)
+meas tran final_code find code at=$&hold_stop
+
+let untrimmed_mv = abs(untrimmed) * 1e3
+let offset_mv = abs(trimmed) * 1e3
+let time_us = (done_at - 220n) * 1e6
+let average_lag_mv = average_lag * 1e3
+echo "untrimmed_mv = $&untrimmed_mv"
+echo "offset_mv = $&offset_mv"
+echo "time_us = $&time_us"
+echo "average_lag_mv = $&average_lag_mv"
+echo "code = $&final_code"
+rusage time
+.endc
+.end

@@ -1,0 +1,41 @@
+* loop: booster loop gain by Tian's method at the booster output
+.include $ROOT/cells/receiver.spice
+.include $ROOT/benches/include/frontend.sp
+.include $ROOT/benches/include/midcode.sp
+
+vsupply vdd 0 {vdd}
+rsettle settle vss 1k
+ipd pd vss dc 0
+
+.control
+set num_threads=1
+op
+
+* voltage injection, then current injection, at the M5 gate
+alter @v.xdut.xrgc.vloop[acmag]=1
+alter @i.xdut.xrgc.iloop[acmag]=0
+ac dec 50 10k 20g
+let vinj = v(xdut.xrgc.gate5)
+let iinj = i(v.xdut.xrgc.vloop)
+alter @v.xdut.xrgc.vloop[acmag]=0
+alter @i.xdut.xrgc.iloop[acmag]=1
+ac dec 50 10k 20g
+let vcur = v(xdut.xrgc.gate5)
+let icur = i(v.xdut.xrgc.vloop)
+
+let vvol = ac1.vinj
+let ivol = ac1.iinj
+let gain = -1 / (1 - 1 / (2 * (ivol * vcur - vvol * icur) + vvol + icur))
+let gain_db = db(gain)
+let phase_deg = cph(gain) * 180 / pi
+meas ac dc_gain_db find gain_db at=100e3
+meas ac fcross when gain_db=0 fall=1
+meas ac phase_cross find phase_deg at=fcross
+let pm_deg = 180 + phase_cross
+let crossover_mhz = fcross / 1e6
+echo "pm_deg = $&pm_deg"
+echo "loop_gain_db = $&dc_gain_db"
+echo "crossover_mhz = $&crossover_mhz"
+rusage time
+.endc
+.end

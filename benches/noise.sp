@@ -1,0 +1,27 @@
+* noise: input-referred noise to 180 MHz, an estimate from .noise
+.include $ROOT/cells/receiver.spice
+.include $ROOT/benches/include/frontend.sp
+.include $ROOT/benches/include/midcode.sp
+
+vsupply vdd 0 {vdd}
+rsettle settle vss 1k
+ipd pd vss dc 0 ac 1
+
+.control
+set num_threads=1
+op
+ac lin 3 19e6 21e6
+let tz = mag(v(outp) - v(outn))
+meas ac tz20 find tz at=20e6
+set tz20_ohm = $&tz20
+echo "tz20_ohm = $tz20_ohm"
+
+* KLU breaks .noise: the default sparse solver stays
+noise v(outp, outn) ipd dec 20 10k 180e6 1
+setplot noise2
+let irn_na = 1e9 * onoise_total / $tz20_ohm
+echo "irn_na = $&irn_na"
+print all > noise_contributions.txt
+rusage time
+.endc
+.end

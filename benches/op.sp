@@ -1,0 +1,39 @@
+* op: headroom of the input stage in the dark and at a 500 uA photocurrent
+.include $ROOT/cells/receiver.spice
+.include $ROOT/benches/include/frontend.sp
+.include $ROOT/benches/include/midcode.sp
+
+vsupply vdd 0 {vdd}
+rsettle settle vss 1k
+ipd pd vss dc 0
+
+.control
+set num_threads=1
+foreach current 0 500u
+  alter ipd dc=$current
+  op
+  let current_ua = $current * 1e6
+  echo "photocurrent $&current_ua uA: in $&v(in) V, M5 gate $&v(xdut.xrgc.gate5) V, out $&v(xdut.rgc_out) V"
+  let margin = 1e3 * (abs(@m.xdut.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo "  M1: vds - vdsat = $&margin mV"
+  let margin = 1e3 * (abs(@m.xdut.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo "  M2: vds - vdsat = $&margin mV"
+  let margin = 1e3 * (abs(@m.xdut.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo "  M3: vds - vdsat = $&margin mV"
+  let margin = 1e3 * (abs(@m.xdut.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  echo "  M4: vds - vdsat = $&margin mV"
+  let margin = 1e3 * (abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo "  M5: vds - vdsat = $&margin mV"
+  let margin = 1e3 * (abs(@m.xdut.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo "  M6: vds - vdsat = $&margin mV"
+  let headroom_mv = 1e3 * (v(xdut.rgc_out) - v(in))
+  echo "  out - in = $&headroom_mv mV"
+end
+
+* the last point is the 500 uA peak
+echo "headroom_peak_mv = $&headroom_mv"
+let m5_margin_peak_mv = 1e3 * (abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+echo "m5_margin_peak_mv = $&m5_margin_peak_mv"
+rusage time
+.endc
+.end

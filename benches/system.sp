@@ -1,0 +1,26 @@
+* system: power-up and trim, then 10 uA PRBS-7 through the photodiode
+.include $ROOT/cells/receiver.spice
+.include $ROOT/benches/include/frontend.sp
+.include $ROOT/benches/include/logic.sp
+.include $ROOT/build/stim/system.sp
+
+vsupply supply vss pwl(0 0 100n {vdd})
+rsupply supply vdd 0.5
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 50p 3.7u 0 50p uic
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+meas tran done_at when v(done)=$&half rise=1
+let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / v(vdd)
+meas tran final_code find code at=1.1u
+let done_us = done_at * 1e6
+echo "done_us = $&done_us"
+echo "code = $&final_code"
+let diff = v(outp) - v(outn)
+set wr_singlescale
+wrdata system_wave.txt diff
+rusage time
+.endc
+.end

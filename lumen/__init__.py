@@ -1,0 +1,1 @@
+"""lilac-lumen measurement and stimulus code."""

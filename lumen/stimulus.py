@@ -1,0 +1,17 @@
+"""Bench timing shared by the stimulus generator and the measurements."""
+
+from .prbs import PERIOD_BITS, UNIT_INTERVAL
+
+# eye: data from the start, code at mid-scale, settle for the first 300 ns
+EYE_START = 20e-9
+EYE_WINDOW = (1.5e-6, 1.5e-6 + 2 * PERIOD_BITS * UNIT_INTERVAL)
+EYE_STOP = 2.52e-6
+
+# system: reset released at 220 ns, the search done near 1.0 us, data from 1.1 us
+SYSTEM_START = 1.1e-6
+SYSTEM_WINDOW = (SYSTEM_START + 1.5e-6, 3.7e-6)
+SYSTEM_STOP = 3.7e-6
+
+
+def bit_count(start, stop):
+    return int((stop - start) / UNIT_INTERVAL) + 1
