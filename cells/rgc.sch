@@ -43,7 +43,7 @@ T {1.5 M} -390 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -450 200 0 0 {name=Rfilt_sink W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
 T {1.5 M} -390 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 300 0 0 {name=Rdeg_sink W=1 L=68 model=res_high_po spiceprefix=X mult=20}
-T {20 copies of Rdeg_ref, 1.2 k, cuts the sink noise} 760 290 0 0 0.2 0.2 {}
+T {20 units of 22.5 k, 1.1 k, degenerates the sink for noise} 760 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -1600 360 0 0 {name=Rdeg_ref W=1 L=68 model=res_high_po spiceprefix=X mult=4}
 T {four copies of 22.5 k in parallel, five times Rdeg_sink} -1540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -240 0 0 {name=Cc W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
