@@ -4,9 +4,12 @@ xdut vdd vss inp inn clk out comparator
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
-* inputs at the buffer common mode, -10 mV to +10 mV over 1 us
-vinp sourcep 0 pwl(0 0.595 1u 0.605)
-vinn sourcen 0 pwl(0 0.605 1u 0.595)
+* inputs at the buffer's output common mode, -10 mV to +10 mV over 1 us; the op
+* bench reads that common mode as 0.44 V at the ss corners, 0.59 V at tt and 0.77 V
+* at ff_cold, which this line through the supply follows within 20 mV
+.param common_mode = {0.59 + 1.83 * (vdd - 1.8)}
+vinp sourcep 0 pwl(0 {common_mode - 0.005} 1u {common_mode + 0.005})
+vinn sourcen 0 pwl(0 {common_mode + 0.005} 1u {common_mode - 0.005})
 rinp sourcep inp 1k
 rinn sourcen inn 1k
 cinp inp 0 100f

@@ -26,6 +26,8 @@ foreach current 0 500u
   echo "  M5: vds - vdsat = $&margin mV"
   let margin = 1e3 * (abs(@m.xdut.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M6: vds - vdsat = $&margin mV"
+  let output_cm = (v(outp) + v(outn)) / 2
+  echo "  buffer output common mode $&output_cm V, post-amplifier tail node $&v(xdut.xpostamp.tail) V"
   let headroom_mv = 1e3 * (v(xdut.rgc_out) - v(in))
   echo "  out - in = $&headroom_mv mV"
 end
