@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists rtl stimulus test unit signoff system op clean
+.PHONY: all setup netlists rtl stimulus test unit signoff system op gain-mismatch clean
 
 all: setup netlists rtl stimulus
 
@@ -62,6 +62,10 @@ system: all
 # operating points at 0 and 500 uA at every corner
 op: all
 	@for corner in $(CORNERS); do signoff sim signoff/receiver.toml op --corner $$corner || exit 1; done
+
+# transimpedance and bandwidth over 10 fixed-seed mismatch samples at tt
+gain-mismatch: all
+	signoff sim signoff/receiver.toml ac --corner tt --samples 10 --out build/signoff/gain_mismatch
 
 clean:
 	rm -rf build $(VENV)
