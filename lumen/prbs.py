@@ -22,12 +22,6 @@ def prbs7(count, seed=SEED):
     return bits
 
 
-def bit_at(time, start, bits):
-    """The bit launched in the unit interval that holds `time`."""
-    index = np.floor((np.asarray(time) - start) / UNIT_INTERVAL).astype(int)
-    return bits[np.clip(index, 0, len(bits) - 1)]
-
-
 def pwl_points(bits, start, level="{ipp}"):
     """Corner points of a non-return-to-zero current, zero before `start`."""
     points = [("0", "0")]

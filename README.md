@@ -1,0 +1,77 @@
+# lilac-lumen
+
+lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with about 72 dBohm of transimpedance over 500 MHz, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
+
+The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter in lvt devices, loaded by an NMOS active inductor. The technique follows "Investigation of a cascoded inverter as the booster of a regulated cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver" (Section 3). A resistor-loaded post-amplifier compares the RGC output with its own 200 ns average, so the mean photocurrent drops out, and a pair of source followers drives the outputs. At start-up a successive-approximation search in SystemVerilog sets a 6-bit trim DAC in the post-amplifier loads, reading the output sign with a StrongARM comparator.
+
+```
+                 +-------+ rgc_out +----------------+ pa_p, pa_n +--------+ outp, outn
+ photodiode  in  |  rgc  |-------->| postamp        |----------->| buffer |-----+--> 100 fF each
+ 500 fF   ------>|       |         |  + RC average  |      ^     +--------+     |
+                 +-------+         +----------------+      |                    v
+                     ^ settle            ^ settle     +---------+        +------------+
+                     |                   |            | trimdac |        | comparator |
+                     |                   |            +---------+        +------------+
+                     |                   |                 ^ code[5:0]     ^ compare  | decision
+                  +-------------------------------------------------------------------+
+                  | calibration logic (SystemVerilog, run through d_cosim)            |<-- clk, rst_n
+                  +-------------------------------------------------------------------+
+ iref (10 uA) --> bias --> nbias, ntail, pbias, vcn, vcp
+```
+
+## Results
+
+Every figure below is from one `signoff run signoff/receiver.toml` on the schematic netlists (estimated wire loads, junction areas), at the corner named. Nothing is extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| transimpedance at 20 MHz | at least 66 dBohm | 71.9 | 70.3 (ff_cold) | ac |
+| -3 dB bandwidth | at least 180 MHz | 496 | 403 (ss_hot) | ac |
+| booster loop phase margin | at least 50 deg | 68.9 | 65.3 (ff_cold) | loop |
+| input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 173 | 181 (ss_hot) | noise |
+| eye height, 10 uA and 500 uA | at least 50 % | 76.2, 84.5 | 72.7 (ff_cold, 10 uA) | eye |
+| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.97, 0.95 | 0.92 (ss_hot, 500 uA) | eye |
+| offset after trim | at most 6 mV | 0.41 | 0.99 (ss_cold) | calibration |
+| offset after trim, 10 mismatch samples | at most 6 mV | 4.10 (worst sample) | | calibration |
+| offset before trim, reported | | 1.4; sigma 5.3 over 10 samples | 1.7 (ff_cold) | calibration |
+| calibration time, reported | | 0.78 us | | calibration |
+| comparator offset, sigma of 30 samples | at most 1.5 mV | 0.45 (of the printed magnitudes) | | comparator |
+| power, dark input | at most 4.5 mW | 1.37 | | power |
+| bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | system |
+| mid-band input resistance (stretch) | at most 60 ohm | 43.8 | 70.3 (ss_hot), missed | ac |
+
+The model rows, the logic bench and reset test, the OpenROAD flow rows and the drawn core are not built yet. They stand in `signoff/pending` with their reasons, so the sign-off currently ends `SIGNOFF OPEN`.
+
+The comparator row takes the sigma of the offset magnitudes that the bench prints, which reads about 0.6 of the sigma of the signed offset. The signed input at the flip, which the bench also prints, has a sigma of 0.75 mV over the same 30 samples.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this machine (`signoff help`). It runs every bench at every corner and in fixed-seed mismatch runs, holds each figure to the specification's limits, and checks the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Getting started
+
+On a fresh machine of this kind these two commands do all the set-up (a Python environment in `.venv` with the packages of `requirements.txt`):
+
+| command | what it does |
+|---|---|
+| `make system` | builds the netlists, the logic and the stimuli, then runs the whole receiver at tt (power-up, trim, 10 uA PRBS-7) and prints its figures (`CORNER=ss_cold` for another corner) |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
+
+`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench. Other targets: `make op` prints the input stage's headroom at 0 and 500 uA at every corner, and `make gain-mismatch` runs the ac bench over 10 mismatch samples.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `cells/*.sch` | the leaf cells as xschem schematics: `rgc`, `postamp`, `trimdac`, `buffer`, `comparator`, `bias` |
+| `cells/receiver.spice` | the receiver: the leaves wired together with estimated wire loads |
+| `rtl/calibration.sv` | the start-up trim logic |
+| `benches/` | ngspice decks and their measurement scripts; `benches/include/` holds the parts they share |
+| `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, noise contributors |
+| `tools/stimulus.py` | writes the photodiode PRBS-7 sources into `build/stim/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |
+| `doc/design_review.rst` | the design review table |
+| `doc/failures.md` | design failures met on the way, with cause and fix |
+
+The tools used are those on the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Python code uses numpy, and the tests pytest.
