@@ -56,7 +56,7 @@ C {lab_pin.sym} 120 70 0 0 {name=l25 sig_type=std_logic lab=tail0}
 C {lab_pin.sym} 80 100 0 0 {name=l26 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 120 130 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 100 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {1 unit of 0.31 uA (W/L 1/20 of the nbias unit)} 160 60 0 0 0.2 0.2 {}
+T {1 unit of 0.31 uA (W/L 1/40 of the nbias unit)} 160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=Mib1 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 0 {name=l29 sig_type=std_logic lab=codeb1}
 C {lab_pin.sym} 580 -400 0 0 {name=l30 sig_type=std_logic lab=code1}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 720 70 0 0 {name=l53 sig_type=std_logic lab=tail1}
 C {lab_pin.sym} 680 100 0 0 {name=l54 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 720 130 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 100 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {2 units of 0.31 uA (W/L 1/20 of the nbias unit)} 760 60 0 0 0.2 0.2 {}
+T {2 units of 0.31 uA (W/L 1/40 of the nbias unit)} 760 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mib2 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -370 0 0 {name=l57 sig_type=std_logic lab=codeb2}
 C {lab_pin.sym} 1180 -400 0 0 {name=l58 sig_type=std_logic lab=code2}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1320 70 0 0 {name=l81 sig_type=std_logic lab=tail2}
 C {lab_pin.sym} 1280 100 0 0 {name=l82 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1320 130 0 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 100 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {4 units of 0.31 uA (W/L 1/20 of the nbias unit)} 1360 60 0 0 0.2 0.2 {}
+T {4 units of 0.31 uA (W/L 1/40 of the nbias unit)} 1360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=Mib3 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 0 {name=l85 sig_type=std_logic lab=codeb3}
 C {lab_pin.sym} 1780 -400 0 0 {name=l86 sig_type=std_logic lab=code3}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 1920 70 0 0 {name=l109 sig_type=std_logic lab=tail3}
 C {lab_pin.sym} 1880 100 0 0 {name=l110 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1920 130 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1920 100 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {8 units of 0.31 uA (W/L 1/20 of the nbias unit)} 1960 60 0 0 0.2 0.2 {}
+T {8 units of 0.31 uA (W/L 1/40 of the nbias unit)} 1960 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=Mib4 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -370 0 0 {name=l113 sig_type=std_logic lab=codeb4}
 C {lab_pin.sym} 2380 -400 0 0 {name=l114 sig_type=std_logic lab=code4}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 2520 70 0 0 {name=l137 sig_type=std_logic lab=tail4}
 C {lab_pin.sym} 2480 100 0 0 {name=l138 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2520 130 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 100 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {16 units of 0.31 uA (W/L 1/20 of the nbias unit)} 2560 60 0 0 0.2 0.2 {}
+T {16 units of 0.31 uA (W/L 1/40 of the nbias unit)} 2560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -400 0 0 {name=Mib5 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -370 0 0 {name=l141 sig_type=std_logic lab=codeb5}
 C {lab_pin.sym} 2980 -400 0 0 {name=l142 sig_type=std_logic lab=code5}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 3120 70 0 0 {name=l165 sig_type=std_logic lab=tail5}
 C {lab_pin.sym} 3080 100 0 0 {name=l166 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 3120 130 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 100 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {32 units of 0.31 uA (W/L 1/20 of the nbias unit)} 3160 60 0 0 0.2 0.2 {}
+T {32 units of 0.31 uA (W/L 1/40 of the nbias unit)} 3160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 100 0 0 {name=Mhalf W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3820 70 0 0 {name=l169 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3780 100 0 0 {name=l170 sig_type=std_logic lab=nbias}

@@ -42,6 +42,8 @@ Every figure below is from one `signoff run signoff/receiver.toml` on the schema
 
 The model rows, the logic bench and reset test, the OpenROAD flow rows and the drawn core are not built yet. They stand in `signoff/pending` with their reasons, so the sign-off currently ends `SIGNOFF OPEN`.
 
+The loop bench measures the booster loop by Tian's method. For that, `rgc` holds a zero-volt source and a zero-amp source at the M5 gate as its test point. They carry nothing, and only the loop bench gives them an AC value.
+
 The comparator row takes the sigma of the offset magnitudes that the bench prints, which reads about 0.6 of the sigma of the signed offset. The signed input at the flip, which the bench also prints, has a sigma of 0.75 mV over the same 30 samples.
 
 ## Sign-off
