@@ -14,7 +14,15 @@ seconds = collections.defaultdict(float)
 runs = collections.Counter()
 unfinished = collections.Counter()
 for log in sorted(root.glob("**/run.log")):
-    bench = log.relative_to(root).parts[1] if log.relative_to(root).parts[0] == "spec" else log.parent.name
+    parts = log.relative_to(root).parts
+    if "spec" not in parts[:-3]:
+        continue
+
+    # spec/BENCH/RUN/run.log, or faults/FAULT/run/spec/BENCH/RUN/run.log
+    spec = len(parts) - 4
+    bench = parts[spec + 1]
+    if parts[0] == "faults":
+        bench = f"{bench} ({parts[1]})"
     runs[bench] += 1
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
     if found:
@@ -22,8 +30,9 @@ for log in sorted(root.glob("**/run.log")):
     else:
         unfinished[bench] += 1
 
-print(f"{'bench':<14}{'runs':>6}{'CPU s':>10}  note")
+width = max(len(bench) for bench in runs) + 2 if runs else 8
+print(f"{'bench':<{width}}{'runs':>6}{'CPU s':>10}  note")
 for bench in sorted(runs):
     note = f"{unfinished[bench]} run(s) printed no CPU time" if unfinished[bench] else ""
-    print(f"{bench:<14}{runs[bench]:>6}{seconds[bench]:>10.1f}  {note}")
-print(f"{'total':<14}{sum(runs.values()):>6}{sum(seconds.values()):>10.1f}")
+    print(f"{bench:<{width}}{runs[bench]:>6}{seconds[bench]:>10.1f}  {note}")
+print(f"{'total':<{width}}{sum(runs.values()):>6}{sum(seconds.values()):>10.1f}")
