@@ -21,7 +21,7 @@ meas tran first_compare when v(compare)=$&half rise=1
 meas tran untrimmed find diff at=first_compare
 meas tran average_lag find average_error at=first_compare
 
-* trimmed: 100 ns after done, averaged over 40 ns
+* trimmed: averaged from 60 to 100 ns after done
 meas tran done_at when v(done)=$&half rise=1
 let hold_start = done_at + 60n
 let hold_stop = done_at + 100n
