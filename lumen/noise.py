@@ -14,8 +14,13 @@ def contributions(lines):
     """
     found = {}
     for line in lines:
-        match = ENTRY.match(line.strip())
-        if match and not MECHANISM.search(match.group(1)):
+        text = line.strip()
+        if not text.startswith("onoise_total") or text.startswith("onoise_total ="):
+            continue
+        match = ENTRY.match(text)
+        if not match:
+            raise ValueError(f"unreadable noise line: {text!r}")
+        if not MECHANISM.search(match.group(1)):
             found[match.group(1)] = float(match.group(2))
     if not found:
         raise ValueError("no device contributions in the noise listing")

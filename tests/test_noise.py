@@ -40,4 +40,6 @@ def test_empty_or_garbled_listing_fails():
     with pytest.raises(ValueError):
         noise.contributions(["onoise_total.m.x = not-a-number", "something else"])
     with pytest.raises(ValueError):
+        noise.contributions(LISTING + ["onoise_total.m.xdut.xbuffer.xmfp = 1.0e-05 V"])
+    with pytest.raises(ValueError):
         noise.largest(noise.contributions(LISTING), transimpedance=0.0)
