@@ -1,6 +1,6 @@
 # lilac-lumen build and test
 
-CELLS := bias rgc postamp trimdac buffer comparator
+CELLS := bias rgc rgc_filter postamp trimdac buffer comparator
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup netlists rtl stimulus test unit signoff system op gain-mismatch clean
 
-all: setup netlists rtl stimulus
+all: setup netlists layout rtl stimulus
 
 setup: $(VENV)/installed
 
@@ -31,6 +31,17 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+.PHONY: layout
+
+layout: build/layout/rgc.gds
+
+# Magic exits 0 after a Tcl error, so the log decides
+build/layout/rgc.gds: layout/rgc.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $@.log 2>&1 < /dev/null
+	@if grep -q '^Error' $@.log || [ ! -s $@ ]; then cat $@.log; rm -f $@; exit 1; fi
 
 rtl: build/rtl/calibration.vvp
 

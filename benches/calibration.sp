@@ -3,18 +3,20 @@
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/logic.sp
 
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+
 vsupply supply vss pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 ipd pd vss dc 0
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.rgc_out) v(xdut.xpostamp.avg)
+save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.xopen.rgc_out) v(xdut.xopen.xpostamp.avg)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 0.2n 1.15u 0 0.2n uic
 let diff = v(outp) - v(outn)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
-let average_error = v(xdut.xpostamp.avg) - v(xdut.rgc_out)
+let average_error = v(xdut.xopen.xpostamp.avg) - v(xdut.xopen.rgc_out)
 
 * untrimmed: mid-code, settle over, just before the first compare
 meas tran first_compare when v(compare)=$&half rise=1

@@ -1,15 +1,20 @@
 * comparator offset and decision time
-xdut vdd vss inp inn clk out comparator
+.include $ROOT/cells/receiver.spice
+.include $ROOT/benches/include/frontend.sp
+.include $ROOT/benches/include/midcode.sp
 
-vvdd vdd 0 {vdd}
-vvss vss 0 0
+* dark receiver at mid-code, for the buffer's output common mode at this corner
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+vsupply vdd 0 {vdd}
+rsettle settle vss 1k
+ipd pd vss dc 0
 
-* inputs at the buffer's output common mode, -10 mV to +10 mV over 1 us; the op
-* bench reads that common mode as 0.44 V at the ss corners, 0.59 V at tt and 0.77 V
-* at ff_cold, which this line through the supply follows within 20 mV
-.param common_mode = {0.59 + 1.83 * (vdd - 1.8)}
-vinp sourcep 0 pwl(0 {common_mode - 0.005} 1u {common_mode + 0.005})
-vinn sourcen 0 pwl(0 {common_mode + 0.005} 1u {common_mode - 0.005})
+xcomparator vdd vss inp inn clk out comparator
+
+* -5 mV to +5 mV about that common mode over 1 us
+vcommon common 0 dc 0
+vinp sourcep common pwl(0 -5m 1u 5m)
+vinn sourcen common pwl(0 5m 1u -5m)
 rinp sourcep inp 1k
 rinn sourcen inn 1k
 cinp inp 0 100f
@@ -23,6 +28,10 @@ cout out 0 10f
 
 .control
 set num_threads=1
+op
+let common_mode = (v(outp) + v(outn)) / 2
+echo "common_mode_v = $&common_mode"
+alter vcommon dc=$&common_mode
 save vdd inp inn clk out
 
 * The default reltol of 1e-3 gives about 1 mV of false hysteresis at the flip.
@@ -61,10 +70,8 @@ end
 let tsample = tedge - 0.2n
 meas tran vp find v(inp) at=$&tsample
 meas tran vn find v(inn) at=$&tsample
-let signed_mv = 1000*(vp - vn)
-let offset_mv = abs(signed_mv)
+let offset_mv = 1000*(vp - vn)
 let decision_ns = 1e9*(tflip - tedge)
-echo "input at the flip: $&signed_mv mV"
 echo "offset_mv = $&offset_mv"
 echo "decision_ns = $&decision_ns"
 rusage time

@@ -3,6 +3,12 @@
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/midcode.sp
 
+* the open level, with the probe between boost and gate5
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision boost gate5
++ receiver_open
+vloop gate5 boost 0
+iloop vss gate5 0
+
 vsupply vdd 0 {vdd}
 rsettle settle vss 1k
 ipd pd vss dc 0
@@ -12,16 +18,16 @@ set num_threads=1
 op
 
 * voltage injection, then current injection, at the M5 gate
-alter @v.xdut.xrgc.vloop[acmag]=1
-alter @i.xdut.xrgc.iloop[acmag]=0
+alter @vloop[acmag]=1
+alter @iloop[acmag]=0
 ac dec 50 10k 20g
-let vinj = v(xdut.xrgc.gate5)
-let iinj = i(v.xdut.xrgc.vloop)
-alter @v.xdut.xrgc.vloop[acmag]=0
-alter @i.xdut.xrgc.iloop[acmag]=1
+let vinj = v(gate5)
+let iinj = i(vloop)
+alter @vloop[acmag]=0
+alter @iloop[acmag]=1
 ac dec 50 10k 20g
-let vcur = v(xdut.xrgc.gate5)
-let icur = i(v.xdut.xrgc.vloop)
+let vcur = v(gate5)
+let icur = i(vloop)
 
 let vvol = ac1.vinj
 let ivol = ac1.iinj

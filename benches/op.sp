@@ -3,6 +3,8 @@
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/midcode.sp
 
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+
 vsupply vdd 0 {vdd}
 rsettle settle vss 1k
 ipd pd vss dc 0
@@ -13,28 +15,28 @@ foreach current 0 500u
   alter ipd dc=$current
   op
   let current_ua = $current * 1e6
-  echo "photocurrent $&current_ua uA: in $&v(in) V, M5 gate $&v(xdut.xrgc.gate5) V, out $&v(xdut.rgc_out) V"
-  let margin = 1e3 * (abs(@m.xdut.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  echo "photocurrent $&current_ua uA: in $&v(in) V, M5 gate $&v(xdut.xopen.xrgc.gate5) V, out $&v(xdut.xopen.rgc_out) V"
+  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M1: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   echo "  M2: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M3: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   echo "  M4: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M5: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M6: vds - vdsat = $&margin mV"
   let output_cm = (v(outp) + v(outn)) / 2
-  echo "  buffer output common mode $&output_cm V, post-amplifier tail node $&v(xdut.xpostamp.tail) V"
-  let headroom_mv = 1e3 * (v(xdut.rgc_out) - v(in))
+  echo "  buffer output common mode $&output_cm V, post-amplifier tail node $&v(xdut.xopen.xpostamp.tail) V"
+  let headroom_mv = 1e3 * (v(xdut.xopen.rgc_out) - v(in))
   echo "  out - in = $&headroom_mv mV"
 end
 
 * the last point is the 500 uA peak
 echo "headroom_peak_mv = $&headroom_mv"
-let m5_margin_peak_mv = 1e3 * (abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m5_margin_peak_mv = 1e3 * (abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 echo "m5_margin_peak_mv = $&m5_margin_peak_mv"
 rusage time
 .endc

@@ -4,6 +4,8 @@
 .include $ROOT/benches/include/logic.sp
 .include $ROOT/build/stim/system.sp
 
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+
 vsupply supply vss pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 

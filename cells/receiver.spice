@@ -4,10 +4,22 @@
 * neighbours) on the floorplan distances noted beside each one, plus 2 fF for each
 * via stack and pin.
 
+* receiver_open leaves the booster loop open between boost and gate5 for the loop
+* bench; receiver joins them.
+
 .subckt receiver vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision
+xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision gate5 gate5
++ receiver_open
+* strap between the two pins, side by side on one edge of rgc, 5 um
+cw_gate5 gate5 vss 1f
+.ends
+
+.subckt receiver_open vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision
++ boost gate5
 
 xbias vdd vss iref nbias ntail pbias vcn vcp bias
-xrgc vdd vss in rgc_out nbias pbias vcn vcp settle rgc
+xrgc vdd vss in rgc_out nbias vcn vcp sink_ref sink_gate bleed_gate boost gate5 rgc
+xrgc_filter vdd vss pbias sink_ref settle bleed_gate sink_gate rgc_filter
 xpostamp vdd vss rgc_out pa_p pa_n ntail settle postamp
 xtrimdac vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias trimdac
 xbuffer vdd vss pa_p pa_n outp outn nbias buffer
@@ -23,6 +35,10 @@ cw_outp outp vss 12f
 cw_outn outn vss 12f
 * photodiode pad to rgc input, 20 um
 cw_in in vss 6f
+* rgc to its filter leaf beside it, 30 um each
+cw_sink_ref sink_ref vss 8f
+cw_sink_gate sink_gate vss 8f
+cw_bleed_gate bleed_gate vss 8f
 * bias lines across the floorplan, 150 um each
 cw_nbias nbias vss 32f
 cw_ntail ntail vss 32f

@@ -30,45 +30,23 @@ C {sky130_fd_pr/nfet_01v8.sym} -1800 200 0 0 {name=Mref_leg W=8 L=1 nf=4 mult=1 
 T {four nbias units} -1630 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -480 0 0 {name=Mbleed W=48 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {12 pbias units (W=4 L=1), 120 uA} 1870 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 -480 0 0 {name=Mpass_bleed_n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum size, its charge moves the bleed when settle falls} -830 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 -360 0 0 {name=Mpass_bleed_p W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -1000 -180 0 0 {name=Minv_p W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} -1000 -60 0 0 {name=Minv_n W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 200 0 0 {name=Mpass_sink_n W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {lvt, a standard gate stays open near 1 V at ss_cold} -830 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 320 0 0 {name=Mpass_sink_p W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RG W=0.69 L=6.85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -300 0 0 {name=RG L=6.85 model=res_high_po_0p69 spiceprefix=X mult=1}
 T {3.75 k, C_out/(gm6 C_gs6)} 1760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -450 -700 0 0 {name=Rfilt_bleed W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
-T {1.5 M} -390 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -450 200 0 0 {name=Rfilt_sink W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
-T {1.5 M} -390 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 300 0 0 {name=Rdeg_sink W=1 L=68 model=res_high_po spiceprefix=X mult=20}
-T {20 units of 22.5 k, 1.1 k, degenerates the sink for noise} 760 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -1600 360 0 0 {name=Rdeg_ref W=1 L=68 model=res_high_po spiceprefix=X mult=4}
-T {four copies of 22.5 k in parallel, five times Rdeg_sink} -1540 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 700 300 0 0 {name=Rdeg_sink L=22.75 model=res_high_po_0p69 spiceprefix=X mult=10}
+T {ten units of 11.2 k, 1.1 k, degenerates the sink for noise} 760 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} -1600 360 0 0 {name=Rdeg_ref L=22.75 model=res_high_po_0p69 spiceprefix=X mult=2}
+T {two units in parallel, five times Rdeg_sink} -1540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -240 0 0 {name=Cc W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {0.4 pF} 160 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -700 0 0 {name=Cfilt_bleed W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {1.5 pF, slews from the 10 uA reference while settle is high} -90 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -150 200 0 0 {name=Cfilt_sink W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {1.5 pF, corner near 60 kHz with 1.5 M} -90 190 0 0 0.2 0.2 {}
-T {settle bypass and bias filters} -1100 -820 0 0 0.3 0.3 {}
 T {booster} -400 -600 0 0 0.3 0.3 {}
 T {input device, load and clamp} 600 -600 0 0 0.3 0.3 {}
-C {vsource.sym} 300 -240 0 0 {name=Vloop value=0 savecurrent=false}
-C {isource.sym} 420 -240 0 0 {name=Iloop value=0}
-T {loop test point, zero at DC} 260 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -1500 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1500 -560 0 0 {name=p2 lab=vss}
 C {iopin.sym} -1500 -520 0 0 {name=p3 lab=in}
 C {opin.sym} -1500 -480 0 0 {name=p4 lab=out}
 C {ipin.sym} -1500 -440 0 0 {name=p5 lab=nbias}
-C {ipin.sym} -1500 -400 0 0 {name=p6 lab=pbias}
 C {ipin.sym} -1500 -360 0 0 {name=p7 lab=vcn}
 C {ipin.sym} -1500 -320 0 0 {name=p8 lab=vcp}
-C {ipin.sym} -1500 -280 0 0 {name=p9 lab=settle}
 C {lab_pin.sym} -280 -450 0 1 {name=l1 lab=m2_drain}
 C {lab_pin.sym} -280 -510 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -320 -480 0 0 {name=l3 lab=in}
@@ -121,39 +99,9 @@ C {lab_pin.sym} 1720 -450 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 1720 -510 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1680 -480 0 0 {name=l51 lab=bleed_gate}
 C {lab_pin.sym} 1720 -480 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} -980 -510 0 1 {name=l53 lab=pbias}
-C {lab_pin.sym} -980 -450 0 1 {name=l54 lab=bleed_gate}
-C {lab_pin.sym} -1020 -480 0 0 {name=l55 lab=settle}
-C {lab_pin.sym} -980 -480 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} -980 -330 0 1 {name=l57 lab=bleed_gate}
-C {lab_pin.sym} -980 -390 0 1 {name=l58 lab=pbias}
-C {lab_pin.sym} -1020 -360 0 0 {name=l59 lab=settle_b}
-C {lab_pin.sym} -980 -360 0 1 {name=l60 lab=vdd}
-C {lab_pin.sym} -980 -150 0 1 {name=l61 lab=settle_b}
-C {lab_pin.sym} -980 -210 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} -1020 -180 0 0 {name=l63 lab=settle}
-C {lab_pin.sym} -980 -180 0 1 {name=l64 lab=vdd}
-C {lab_pin.sym} -980 -90 0 1 {name=l65 lab=settle_b}
-C {lab_pin.sym} -980 -30 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} -1020 -60 0 0 {name=l67 lab=settle}
-C {lab_pin.sym} -980 -60 0 1 {name=l68 lab=vss}
-C {lab_pin.sym} -980 170 0 1 {name=l69 lab=sink_ref}
-C {lab_pin.sym} -980 230 0 1 {name=l70 lab=sink_gate}
-C {lab_pin.sym} -1020 200 0 0 {name=l71 lab=settle}
-C {lab_pin.sym} -980 200 0 1 {name=l72 lab=vss}
-C {lab_pin.sym} -980 350 0 1 {name=l73 lab=sink_gate}
-C {lab_pin.sym} -980 290 0 1 {name=l74 lab=sink_ref}
-C {lab_pin.sym} -1020 320 0 0 {name=l75 lab=settle_b}
-C {lab_pin.sym} -980 320 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 1700 -330 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1700 -270 0 1 {name=l78 lab=gate6}
 C {lab_pin.sym} 1680 -300 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} -450 -730 0 1 {name=l80 lab=pbias}
-C {lab_pin.sym} -450 -670 0 1 {name=l81 lab=bleed_gate}
-C {lab_pin.sym} -470 -700 0 0 {name=l82 lab=vss}
-C {lab_pin.sym} -450 170 0 1 {name=l83 lab=sink_ref}
-C {lab_pin.sym} -450 230 0 1 {name=l84 lab=sink_gate}
-C {lab_pin.sym} -470 200 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 700 270 0 1 {name=l86 lab=sink_source}
 C {lab_pin.sym} 700 330 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 680 300 0 0 {name=l88 lab=vss}
@@ -162,11 +110,9 @@ C {lab_pin.sym} -1600 390 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} -1620 360 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 100 -270 0 1 {name=l92 lab=boost}
 C {lab_pin.sym} 100 -210 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} -150 -730 0 1 {name=l94 lab=bleed_gate}
-C {lab_pin.sym} -150 -670 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} -150 170 0 1 {name=l96 lab=sink_gate}
-C {lab_pin.sym} -150 230 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 300 -270 0 1 {name=l98 lab=gate5}
-C {lab_pin.sym} 300 -210 0 1 {name=l99 lab=boost}
-C {lab_pin.sym} 420 -270 0 1 {name=l100 lab=vss}
-C {lab_pin.sym} 420 -210 0 1 {name=l101 lab=gate5}
+C {opin.sym} -1500 -400 0 0 {name=p6 lab=sink_ref}
+C {ipin.sym} -1500 -280 0 0 {name=p9 lab=sink_gate}
+C {ipin.sym} -1500 -240 0 0 {name=p10 lab=bleed_gate}
+C {iopin.sym} -1500 -200 0 0 {name=p11 lab=boost}
+C {iopin.sym} -1500 -160 0 0 {name=p12 lab=gate5}
+T {loop break, joined by the level above} -1460 -180 0 0 0.2 0.2 {}

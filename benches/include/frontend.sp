@@ -1,5 +1,4 @@
-* receiver with its bench reference, photodiode and output loads
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+* bench reference, photodiode and output loads around xdut
 vground vss 0 0
 
 * bias reference: 10 uA from a source with 10 Mohm of its own

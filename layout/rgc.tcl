@@ -1,0 +1,391 @@
+# rgc: RGC input stage of the photodiode receiver, drawn with the sky130 device generators
+
+file mkdir build/layout
+cellname rename (UNNAMED) rgc
+load rgc
+units microns
+snap internal
+
+# drawing helpers, all in um
+
+proc grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc via {type x y {width 0.32} {height 0.32}} {
+    rect $type [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# contacts between two metals, numbered 1 to 4
+proc stack {x y from to} {
+    if {$from <= 1 && $to >= 2} {via via1 $x $y}
+    if {$from <= 2 && $to >= 3} {via via2 $x $y 0.4 0.4}
+    if {$from <= 3 && $to >= 4} {via via3 $x $y 0.4 0.4}
+}
+
+proc label_port {name layer x y} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+# place a generated device with its centre at (x, y) and return its size
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    lassign [box size] width height
+    move to [grid [expr {$x - $width / 2.0}]]um [grid [expr {$y - $height / 2.0}]]um
+    select clear
+    return [list $width $height]
+}
+
+# source and drain column positions of a multi-finger device
+proc columns {x l nf} {
+    set half [expr {($nf > 1 && $l < 0.185) ? 0.0925 : $l / 2.0}]
+    set pitch [expr {2 * $half + 0.29}]
+    set result {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend result [expr {$x + ($k - $nf / 2.0) * $pitch}]
+    }
+    return $result
+}
+
+# via1 from an m2 track onto every listed column strip
+proc tap_columns {xs y} {
+    foreach x $xs {via via1 $x $y 0.26 0.32}
+}
+
+proc pick {list indices} {
+    set result {}
+    foreach i $indices {lappend result [lindex $list $i]}
+    return $result
+}
+
+# floorplan
+set left 0.0
+set right 54.0
+set bottom -0.8
+set top 43.2
+set vss_y -0.4
+set vdd_y 42.8
+
+# rails
+foreach layer {metal1 metal2} {
+    rect $layer $left $bottom $right [expr {$vss_y + 0.4}]
+    rect $layer $left [expr {$vdd_y - 0.4}] $right $top
+}
+foreach x {1 10 20 30 40 50} {
+    via via1 $x $vss_y 0.32 0.6
+    via via1 $x $vdd_y 0.32 0.6
+}
+
+# Unit order shared by the mirror rows and the degeneration row (D dummy, S sink, R reference).
+# The generator puts resistor units on a 1.17 um pitch and separate-diffusion fingers on 1.86 um,
+# and the guard ring metal sits 0.265 um inside the implant edge of each device.
+set pattern {D S S S S R S S R S S S S D}
+
+# sink degeneration
+set rx 9.0
+set ry 15.0
+set rw [lindex [place rdeg sky130_fd_pr__res_high_po_0p69 $rx $ry l 22.75 nx 14 viagl 100 viagr 100] 0]
+set ring [expr {$rw / 2.0 - 0.265}]
+set top_pad [expr {$ry + 12.37}]
+set sink_source_y [expr {$ry + 12.9}]
+set ref_source_y [expr {$ry + 11.85}]
+for {set k 0} {$k < 14} {incr k} {
+    set x [expr {$rx + ($k - 6.5) * 1.17}]
+    switch [lindex $pattern $k] {
+        S {via via1 $x $sink_source_y 0.32 0.32}
+        R {via via1 $x $ref_source_y 0.32 0.32}
+    }
+}
+hwire metal2 $sink_source_y [expr {$rx - 6.5 * 1.17}] 18.6
+hwire metal2 $ref_source_y [expr {$rx - 6.5 * 1.17}] 19.5
+rect metal1 [expr {$rx - $ring}] [expr {$top_pad - 0.3}] [expr {$rx - 5.5 * 1.17 - 0.6}] [expr {$top_pad + 0.3}]
+rect metal1 [expr {$rx + 5.5 * 1.17 + 0.6}] [expr {$top_pad - 0.3}] [expr {$rx + $ring}] [expr {$top_pad + 0.3}]
+rect metal1 [expr {$rx - $ring - 0.115}] [expr {$ry - 13.425}] [expr {$rx + $ring + 0.115}] [expr {$ry - 11.32}]
+vwire metal1 [expr {$rx - $ring}] $vss_y [expr {$ry - 12}] 0.23
+vwire metal1 [expr {$rx + $ring}] $vss_y [expr {$ry - 12}] 0.23
+
+# sink mirror: two rows of 14 unit fingers
+set mx 36.0
+set row_y {4.5 12.5}
+foreach name {mirror_b mirror_a} y $row_y {
+    set mw [lindex [place $name sky130_fd_pr__nfet_01v8 $mx $y w 4 l 1 nf 14 doverlap 0 viagl 100 viagr 100] 0]
+}
+set ring [expr {$mw / 2.0 - 0.265}]
+set sink_gate_x 21.3
+set sink_ref_x 20.4
+set ref_source_x 19.5
+set sink_source_x 18.6
+set in_x 51.0
+foreach y $row_y side {b a} {
+    for {set k 0} {$k < 14} {incr k} {
+        set x [expr {$mx + ($k - 6.5) * 1.86}]
+        set west [expr {$x - 0.645}]
+        set east [expr {$x + 0.645}]
+        if {$k % 2 == 0} {
+            set drain $west
+            set source $east
+        } else {
+            set drain $east
+            set source $west
+        }
+        set unit [lindex $pattern $k]
+        if {$unit eq "D"} {
+            # dummy: gate, source and drain on vss through the ring
+            rect metal1 [expr {$x - 0.76}] [expr {$y - 2.39}] [expr {$x + 0.76}] [expr {$y + 2.39}]
+            if {$k == 0} {
+                hwire metal1 $y [expr {$mx - $ring}] $x 1.0
+            } else {
+                hwire metal1 $y [expr {$mx + $ring}] $x 1.0
+            }
+            continue
+        }
+        if {$unit eq "S"} {
+            tap_columns $drain [expr {$y + 1.5}]
+            tap_columns $source [expr {$y + 0.5}]
+            if {$side eq "a"} {
+                via via1 $x [expr {$y + 2.29}] 0.32 0.26
+            } else {
+                via via1 $x [expr {$y - 2.29}] 0.32 0.26
+            }
+        } else {
+            tap_columns $drain [expr {$y - 1.5}]
+            tap_columns $source [expr {$y - 0.5}]
+            if {$side eq "a"} {
+                via via1 $x [expr {$y - 2.29}] 0.32 0.26
+            } else {
+                via via1 $x [expr {$y + 2.29}] 0.32 0.26
+            }
+        }
+    }
+    set first [expr {$mx - 5.5 * 1.86 - 0.7}]
+    set last [expr {$mx + 5.5 * 1.86 + 0.7}]
+    hwire metal2 [expr {$y + 1.5}] $first $in_x
+    hwire metal2 [expr {$y + 0.5}] $sink_source_x $last
+    hwire metal2 [expr {$y - 0.5}] $ref_source_x $last
+    hwire metal2 [expr {$y - 1.5}] $sink_ref_x $last
+    foreach {x track} [list $in_x 1.5 $sink_source_x 0.5 $ref_source_x -0.5 $sink_ref_x -1.5] {
+        via via2 $x [expr {$y + $track}] 0.4 0.4
+    }
+}
+lassign $row_y yb ya
+set first [expr {$mx - 5.5 * 1.86 - 0.5}]
+set last [expr {$mx + 5.5 * 1.86 + 0.5}]
+hwire metal2 [expr {$ya + 2.29}] $sink_gate_x $last
+hwire metal2 [expr {$yb - 2.29}] $sink_gate_x $last
+rect metal2 $sink_ref_x [expr {$yb + 2.09}] $last [expr {$ya - 2.09}]
+via via2 $sink_gate_x [expr {$ya + 2.29}] 0.4 0.4
+via via2 $sink_gate_x [expr {$yb - 2.29}] 0.4 0.4
+via via2 $sink_ref_x [expr {($ya + $yb) / 2.0}] 0.4 0.4
+foreach x [list [expr {$mx - $ring}] [expr {$mx + $ring}]] {
+    vwire metal1 $x $vss_y [expr {$ya + 2.5}] 0.23
+}
+
+# columns beside the mirror
+vwire metal3 $sink_gate_x [expr {$bottom + 0.2}] [expr {$ya + 2.29}] 0.4
+vwire metal3 $sink_ref_x [expr {$yb - 1.5}] 37.9 0.4
+vwire metal3 $ref_source_x [expr {$yb - 0.5}] $ref_source_y 0.4
+vwire metal3 $sink_source_x [expr {$yb + 0.5}] $sink_source_y 0.4
+via via2 $ref_source_x $ref_source_y 0.4 0.4
+via via2 $sink_source_x $sink_source_y 0.4 0.4
+vwire metal3 $in_x [expr {$yb + 1.5}] 17.3 0.4
+via via2 $in_x 17.3 0.4 0.4
+hwire metal2 17.3 41.8 [expr {$right - 0.2}]
+via via2 41.8 17.3 0.4 0.4
+vwire metal3 41.8 17.3 33.725 0.4
+
+# Cc over the mirror, bottom plate on vss
+set cx 36.0
+set cy 8.5
+place cc sky130_fd_pr__cap_mim_m3_1 $cx $cy w 14 l 14
+rect metal3 [expr {$cx - 3}] $bottom [expr {$cx + 3}] [expr {$cy - 7}]
+foreach x {-2.4 -1.2 0 1.2 2.4} {via via2 [expr {$cx + $x}] $vss_y 0.4 0.6}
+
+# M5 and Mclamp share one 16 finger row: even columns out, odd ones vdd then in
+set x5 36.0
+set y5 23.0
+place m5 sky130_fd_pr__nfet_01v8_lvt $x5 $y5 w 5 l 0.15 nf 16
+set cols [columns $x5 0.15 16]
+set out_y [expr {$y5 + 1.4}]
+set low_y [expr {$y5 - 1.4}]
+tap_columns [pick $cols {0 2 4 6 8 10 12 14 16}] $out_y
+tap_columns [pick $cols {1 3 5 7}] $low_y
+tap_columns [pick $cols {9 11 13 15}] $low_y
+hwire metal2 $out_y [lindex $cols 0] [lindex $cols 16]
+hwire metal2 $low_y [lindex $cols 9] 41.8
+via via2 41.8 $low_y 0.4 0.4
+set gate_top [expr {$y5 + 2.775}]
+set gate_bottom [expr {$y5 - 2.775}]
+hwire metal1 $gate_top 30.85 41.05 0.23
+hwire metal1 $gate_bottom 30.85 [lindex $cols 16] 0.23
+vwire metal1 30.85 $gate_bottom $gate_top 0.3
+stack 40.9 $gate_top 1 3
+vwire metal3 40.9 $gate_top [expr {$top - 0.2}] 0.4
+
+# M6 active inductor and its gate resistor RG
+set x6 27.5
+place m6 sky130_fd_pr__nfet_01v8_lvt $x6 $y5 w 3.8 l 0.6 nf 3
+set cols [columns $x6 0.6 3]
+tap_columns [pick $cols {0 2}] $low_y
+tap_columns [pick $cols {1 3}] $out_y
+hwire metal2 $out_y [lindex $cols 1] [lindex [columns $x5 0.15 16] 0]
+hwire metal2 $low_y 26.0 [lindex [columns $x5 0.15 16] 7]
+set xg 23.0
+place rg sky130_fd_pr__res_high_po_0p69 $xg 24.0 l 6.85
+rect metal1 [expr {$xg - 0.295}] 20.5 [lindex $cols 3] [expr {$y5 - 2.06}]
+hwire metal1 28.4 $xg 26.0 0.5
+stack 26.0 28.4 1 3
+via via2 26.0 $low_y 0.4 0.4
+vwire metal3 26.0 $low_y $vdd_y 0.4
+via via2 26.0 $vdd_y 0.4 0.6
+
+# Mbleed above M5
+set xb 31.0
+set yb2 35.5
+lassign [place bleed sky130_fd_pr__pfet_01v8 $xb $yb2 w 4 l 1 nf 12 viagt 100] bw bh
+set cols [columns $xb 1 12]
+tap_columns [pick $cols {1 3 5 7 9 11}] [expr {$yb2 - 1.0}]
+tap_columns [pick $cols {0 2 4 6 8 10 12}] [expr {$yb2 + 1.0}]
+hwire metal2 [expr {$yb2 - 1.0}] [lindex $cols 1] [lindex $cols 11]
+hwire metal2 [expr {$yb2 + 1.0}] [lindex $cols 0] [lindex $cols 12]
+via via2 26.0 [expr {$yb2 + 1.0}] 0.4 0.4
+set pad [expr {$yb2 + 2.32}]
+hwire metal1 $pad [lindex $cols 0] [lindex $cols 12] 0.23
+stack 30.355 [expr {$pad + 0.015}] 1 3
+vwire metal3 30.355 $pad [expr {$top - 0.2}] 0.4
+rect metal1 [expr {$xb - 0.5}] [expr {$yb2 + $bh / 2.0 - 0.38}] [expr {$xb + 0.5}] $vdd_y
+via via2 37.0 [expr {$yb2 - 1.0}] 0.4 0.4
+vwire metal3 37.0 $out_y [expr {$yb2 - 1.0}] 0.4
+via via2 37.0 $out_y 0.4 0.4
+
+# booster: M1 and M3 on the right of M5, M2 and M4 above them
+set x1 44.0
+place m1 sky130_fd_pr__nfet_01v8_lvt $x1 24.0 w 9 l 0.35 nf 3
+set cols [columns $x1 0.35 3]
+tap_columns [pick $cols {0 2}] 26.0
+tap_columns [pick $cols {1 3}] 21.0
+hwire metal2 21.0 [lindex $cols 1] 46.6
+via via2 46.6 21.0 0.4 0.4
+vwire metal3 46.6 $vss_y 21.0 0.4
+via via2 46.6 $vss_y 0.4 0.6
+set pad [expr {24.0 - 4.775}]
+hwire metal1 $pad 41.8 [lindex $cols 3] 0.23
+stack 41.8 $pad 1 3
+hwire metal1 [expr {24.0 + 4.775}] [lindex $cols 0] [lindex $cols 3] 0.23
+
+set x3 49.5
+place m3 sky130_fd_pr__nfet_01v8_lvt $x3 24.0 w 6 l 0.5 nf 3
+set cols3 [columns $x3 0.5 3]
+tap_columns [pick $cols3 {1 3}] 26.0
+tap_columns [pick $cols3 {0 2}] 22.0
+hwire metal2 26.0 [lindex $cols 0] [lindex $cols3 3]
+hwire metal2 22.0 46.6 [lindex $cols3 2]
+stack 46.6 22.0 2 4
+set pad [expr {24.0 + 3.275}]
+hwire metal1 $pad [lindex $cols3 0] [expr {$right - 0.115}] 0.23
+
+set x2 44.0
+set y2 35.0
+place m2 sky130_fd_pr__pfet_01v8_lvt $x2 $y2 w 2 l 0.35 nf 3 viagt 100
+set cols [columns $x2 0.35 3]
+tap_columns [pick $cols {1 3}] 34.5
+tap_columns [pick $cols {0 2}] 35.5
+hwire metal2 35.5 42.6 [lindex $cols 2]
+via via2 42.6 35.5 0.4 0.4
+vwire metal3 42.6 35.5 $vdd_y 0.4
+via via2 42.6 $vdd_y 0.4 0.6
+set pad [expr {$y2 - 1.32}]
+hwire metal1 $pad 41.8 [lindex $cols 3] 0.23
+stack 41.8 $pad 1 3
+hwire metal1 [expr {$y2 + 1.32}] [lindex $cols 0] [lindex $cols 3] 0.23
+rect metal1 [expr {$x2 - 0.5}] [expr {$y2 + 1.715}] [expr {$x2 + 0.5}] $vdd_y
+
+set y4 36.0
+place m4 sky130_fd_pr__pfet_01v8_lvt $x3 $y4 w 6 l 0.5 nf 3 viagt 100
+set cols4 [columns $x3 0.5 3]
+tap_columns [pick $cols4 {1 3}] 34.5
+tap_columns [pick $cols4 {0 2}] 37.5
+hwire metal2 34.5 [lindex $cols 1] [lindex $cols4 3]
+hwire metal2 37.5 46.6 [lindex $cols4 2]
+via via2 46.6 37.5 0.4 0.4
+vwire metal3 46.6 22.0 [expr {$top - 0.2}] 0.4
+set pad [expr {$y4 + 3.32}]
+hwire metal1 $pad [lindex $cols4 0] [lindex $cols4 3] 0.23
+stack 50.295 [expr {$pad + 0.015}] 1 3
+vwire metal3 50.295 $pad [expr {$top - 0.2}] 0.4
+rect metal1 [expr {$x3 - 0.5}] [expr {$y4 + 3.715}] [expr {$x3 + 0.5}] $vdd_y
+
+# boost down to the Cc top plate on metal4
+vwire metal4 46.6 16.35 22.0 0.5
+hwire metal4 16.35 [expr {$cx + 0.5}] 46.6 0.5
+vwire metal4 [expr {$cx + 0.5}] 14.5 16.35 1.0
+
+# reference branch: Mref_leg, then the PMOS diode and mirror sharing one row
+set xr 9.0
+set yl 32.0
+place ref_leg sky130_fd_pr__nfet_01v8 $xr $yl w 2 l 1 nf 4
+set cols [columns $xr 1 4]
+tap_columns [pick $cols {1 3}] [expr {$yl + 0.5}]
+tap_columns [pick $cols {0 2 4}] [expr {$yl - 0.5}]
+hwire metal2 [expr {$yl + 0.5}] 3.0 [lindex $cols 3]
+hwire metal2 [expr {$yl - 0.5}] [lindex $cols 0] 16.5
+via via2 16.5 [expr {$yl - 0.5}] 0.4 0.4
+vwire metal3 16.5 [expr {$ry - 12.4}] [expr {$yl - 0.5}] 0.4
+stack 16.5 [expr {$ry - 12.4}] 1 3
+set pad [expr {$yl - 1.275}]
+hwire metal1 $pad [expr {$left + 0.115}] [lindex $cols 4] 0.23
+
+set yp 38.0
+place ref_pair sky130_fd_pr__pfet_01v8 $xr $yp w 4 l 1 nf 8 viagt 100
+set cols [columns $xr 1 8]
+tap_columns [pick $cols {0 2 4 6 8}] [expr {$yp + 1.3}]
+tap_columns [pick $cols {1 3}] [expr {$yp - 0.1}]
+tap_columns [pick $cols {5 7}] [expr {$yp - 0.1}]
+hwire metal2 [expr {$yp + 1.3}] 2.2 [lindex $cols 8]
+vwire metal2 2.2 [expr {$yp + 1.3}] $vdd_y 0.4
+hwire metal2 [expr {$yp - 0.1}] 3.0 [lindex $cols 3]
+hwire metal2 [expr {$yp - 0.1}] [lindex $cols 5] $sink_ref_x
+via via2 $sink_ref_x [expr {$yp - 0.1}] 0.4 0.4
+vwire metal2 3.0 [expr {$yl + 0.5}] [expr {$yp - 0.1}] 0.4
+set pad [expr {$yp - 2.32}]
+hwire metal1 $pad 3.0 [lindex $cols 8] 0.23
+via via1 3.0 $pad
+rect metal1 [expr {$xr - 0.5}] [expr {$yp + 2.715}] [expr {$xr + 0.5}] $vdd_y
+
+# ports
+label_port vdd metal1 $left $vdd_y
+label_port vss metal1 $left $vss_y
+label_port in metal2 $right 17.3
+label_port out metal3 37.0 30.0
+label_port nbias metal1 $left [expr {$yl - 1.275}]
+label_port vcn metal1 $right 27.275
+label_port vcp metal3 50.295 $top
+label_port sink_ref metal3 $sink_ref_x 30.0
+label_port sink_gate metal3 $sink_gate_x $bottom
+label_port bleed_gate metal3 30.355 $top
+label_port boost metal3 46.6 $top
+label_port gate5 metal3 40.9 $top
+
+select top cell
+gds write build/layout/rgc.gds
+quit -noprompt
