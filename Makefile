@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists rtl stimulus test unit signoff system op gain-mismatch clean
+.PHONY: all setup netlists rtl stimulus test unit signoff system op gain-mismatch crossed clean
 
 all: setup netlists layout rtl stimulus
 
@@ -32,7 +32,7 @@ build/xschem/%.spice: cells/%.sch
 		-o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-.PHONY: layout
+.PHONY: layout figures
 
 layout: build/layout/rgc.gds
 
@@ -42,6 +42,12 @@ build/layout/rgc.gds: layout/rgc.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $@.log 2>&1 < /dev/null
 	@if grep -q '^Error' $@.log || [ ! -s $@ ]; then cat $@.log; rm -f $@; exit 1; fi
+
+# layout picture for the docs, committed
+figures: doc/figures/rgc_layout.png
+
+doc/figures/rgc_layout.png: build/layout/rgc.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 rtl: build/rtl/calibration.vvp
 
@@ -70,13 +76,37 @@ test: all unit signoff
 system: all
 	signoff sim signoff/receiver.toml system --corner $(CORNER)
 
-# operating points at 0 and 500 uA at every corner
+# operating points at 0 and 500 uA at every corner: node headroom on the extracted
+# core, device margins on the schematic, whose device names they probe
 op: all
-	@for corner in $(CORNERS); do signoff sim signoff/receiver.toml op --corner $$corner || exit 1; done
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/receiver.toml op --corner $$corner || exit 1; \
+		signoff sim signoff/receiver.toml op_devices --corner $$corner --schematic || exit 1; \
+	done
 
 # transimpedance and bandwidth over 10 fixed-seed mismatch samples at tt
 gain-mismatch: all
 	signoff sim signoff/receiver.toml ac --corner tt --samples 10 --out build/signoff/gain_mismatch
+
+# the shortest bench of each block at the crossed corners of crossed/receiver.toml, outside CI
+CROSSED_JOBS ?= 4
+CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ss_cold_low_rc ff_cold_high_rc
+CROSSED_BENCHES := calibration ac loop noise power comparator op op_devices
+# benches whose probes name schematic devices
+CROSSED_SCHEMATIC := op_devices
+CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/$(corner)/%.log))
+
+crossed: all
+	rm -f $(CROSSED_LOGS)
+	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) $(CROSSED_LOGS)
+	$(PYTHON) tools/crossed_table.py --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)"
+
+# signoff sim exits 1 on a missed row as well as on a broken run, so its status is ignored here
+# and the table decides from the log. -j 1 keeps each run to one ngspice at a time.
+build/crossed/%.log:
+	@mkdir -p $(@D)
+	signoff sim -j 1 crossed/receiver.toml $(notdir $*) --corner $(notdir $(@D)) \
+		$(if $(filter $(notdir $*),$(CROSSED_SCHEMATIC)),--schematic) --out build/crossed/$* > $@ 2>&1 || true
 
 clean:
 	rm -rf build $(VENV)

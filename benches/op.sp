@@ -1,4 +1,4 @@
-* op: headroom of the input stage in the dark and at a 500 uA photocurrent
+* op: node headroom of the input stage in the dark and at a 500 uA photocurrent
 .include $ROOT/cells/receiver.spice
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/midcode.sp
@@ -15,19 +15,7 @@ foreach current 0 500u
   alter ipd dc=$current
   op
   let current_ua = $current * 1e6
-  echo "photocurrent $&current_ua uA: in $&v(in) V, M5 gate $&v(xdut.xopen.xrgc.gate5) V, out $&v(xdut.xopen.rgc_out) V"
-  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  echo "  M1: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  echo "  M2: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  echo "  M3: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-  echo "  M4: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  echo "  M5: vds - vdsat = $&margin mV"
-  let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-  echo "  M6: vds - vdsat = $&margin mV"
+  echo "photocurrent $&current_ua uA: in $&v(in) V, M5 gate $&v(xdut.gate5) V, out $&v(xdut.xopen.rgc_out) V"
   let output_cm = (v(outp) + v(outn)) / 2
   echo "  buffer output common mode $&output_cm V, post-amplifier tail node $&v(xdut.xopen.xpostamp.tail) V"
   let headroom_mv = 1e3 * (v(xdut.xopen.rgc_out) - v(in))
@@ -36,8 +24,6 @@ end
 
 * the last point is the 500 uA peak
 echo "headroom_peak_mv = $&headroom_mv"
-let m5_margin_peak_mv = 1e3 * (abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "m5_margin_peak_mv = $&m5_margin_peak_mv"
 rusage time
 .endc
 .end
