@@ -43,3 +43,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Long input devices did not decide.** With L=10 the channel charge pulled the drains to -0.7 V and no decision came within the half cycle. Fix: L=1.
 
 **Clock edge kick.** The clock edge pulls the input difference down by several percent. Fix: the bench samples the inputs 0.2 ns before the edge.
+
+## Drawn core
+
+**Degeneration resistors the generator cannot draw.** The sink degeneration units were res_high_po at W=1, which Magic's generator does not draw (it draws 0.35, 0.69, 1.41, 2.85 and 5.73 um only), and 20 units of 22.5 kohm at a kit width would have been 96 um long at W=1.41. Fix: twelve units of res_high_po_0p69 at L=22.75 (11.2 kohm), ten for the sink and two for the reference, which keeps the ratio at five in a row short enough to sit beside the mirror (noise 173.2 nA at tt on the schematic, as before).
+
+**Loop probe inside the drawn cell.** The zero-valued Tian probe sources in `rgc` could not be drawn and fail LVS as ideal elements. Fix: the probe lives in the loop bench, between the ports `boost` and `gate5`, which `receiver` joins.
+
+**Booster fault could not be drawn at a tenth of Cc.** The planted fault drew Cc at 1.4 um square, but the kit's MIM generator draws no plate under 2 um, so the layout came out at 4 um square and LVS failed on the area. Fix: the fault draws Cc at 4 um square (a dropped leading digit of 14) in both the schematic and the layout script, and moves the straps onto the smaller plates (24.6 deg at ff_cold on the fault copy, loop bench).
+
