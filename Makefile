@@ -101,11 +101,11 @@ crossed: all
 	$(MAKE) --no-print-directory -j $(CROSSED_JOBS) $(CROSSED_LOGS)
 	$(PYTHON) tools/crossed_table.py --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)"
 
-# signoff sim exits 1 on a missed row as well as on a broken run, so its status is ignored here
-# and the table decides from the log. -j 1 keeps each run to one ngspice at a time.
+# Each bench runs once, with no mismatch samples and one ngspice at a time. signoff sim exits 1
+# on a missed row as well as on a broken run, so its status is ignored and the table reads the log.
 build/crossed/%.log:
 	@mkdir -p $(@D)
-	signoff sim -j 1 crossed/receiver.toml $(notdir $*) --corner $(notdir $(@D)) \
+	signoff sim -j 1 --samples 0 crossed/receiver.toml $(notdir $*) --corner $(notdir $(@D)) \
 		$(if $(filter $(notdir $*),$(CROSSED_SCHEMATIC)),--schematic) --out build/crossed/$* > $@ 2>&1 || true
 
 clean:

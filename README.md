@@ -1,6 +1,6 @@
 # lilac-lumen
 
-lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with about 72 dBohm of transimpedance over 500 MHz, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
+lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with at least 71 dBohm of transimpedance over at least 370 MHz at every corner, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
 
 The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter in lvt devices, loaded by an NMOS active inductor. The technique follows "Investigation of a cascoded inverter as the booster of a regulated cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver" (Section 3). A resistor-loaded post-amplifier compares the RGC output with its own 200 ns average, so the mean photocurrent drops out, and a pair of source followers drives the outputs. At start-up a successive-approximation search in SystemVerilog sets a 6-bit trim DAC in the post-amplifier loads, reading the output sign with a StrongARM comparator.
 
@@ -59,21 +59,33 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `make system` | builds the netlists, the logic and the stimuli, then runs the whole receiver at tt (power-up, trim, 10 uA PRBS-7) and prints its figures (`CORNER=ss_cold` for another corner) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench. Other targets: `make op` prints the input stage's headroom at 0 and 500 uA at every corner, and `make gain-mismatch` runs the ac bench over 10 mismatch samples.
+`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench. Other targets:
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the RGC core with Magic into `build/layout/rgc.gds` (`make all` does this too) |
+| `make op` | the input stage's node headroom at 0 and 500 uA at every corner on the extracted core, and the saturation margins of M1 to M6 on the schematic |
+| `make gain-mismatch` | the ac bench over 10 fixed-seed mismatch samples at tt |
+| `make crossed` | the short benches at the crossed corners of `crossed/receiver.toml`, then writes `doc/crossed_corners.md` |
+| `make figures` | redraws `doc/figures/rgc_layout.png` from the layout with KLayout (`$PYTHON_EXE` must have the klayout module) |
 
 ## Repository
 
 | path | contents |
 |---|---|
-| `cells/*.sch` | the leaf cells as xschem schematics: `rgc`, `postamp`, `trimdac`, `buffer`, `comparator`, `bias` |
-| `cells/receiver.spice` | the receiver: the leaves wired together with estimated wire loads |
+| `cells/*.sch` | the leaf cells as xschem schematics: `rgc`, `rgc_filter` (the bias filters of the input stage), `postamp`, `trimdac`, `buffer`, `comparator`, `bias` |
+| `cells/receiver.spice` | the receiver: `receiver_open` wires the leaves together with estimated wire loads and leaves the booster loop open between `boost` and `gate5`, and `receiver` joins them |
+| `layout/rgc.tcl` | the RGC core drawn in Magic with the PDK's device generators |
 | `rtl/calibration.sv` | the start-up trim logic |
 | `benches/` | ngspice decks and their measurement scripts; `benches/include/` holds the parts they share |
 | `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, noise contributors |
 | `tools/stimulus.py` | writes the photodiode PRBS-7 sources into `build/stim/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`receiver` for the whole front end, `rgc` for the drawn core), the locked limits and the pending list |
+| `crossed/` | a configuration with the crossed corners, for `make crossed` only |
 | `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |
 | `doc/design_review.rst` | the design review table |
 | `doc/failures.md` | design failures met on the way, with cause and fix |
+| `doc/crossed_corners.md` | the figures at the crossed corners, written by `tools/crossed_table.py` |
+| `doc/figures/` | the layout picture, drawn by `tools/layout_png.py` |
 
-The tools used are those on the machine: ngspice 45 with d_cosim, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Python code uses numpy, and the tests pytest.
+The tools used are those on the machine: ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, KLayout (for the picture only) and the SKY130 PDK under `$PDK_ROOT`. Python code uses numpy, and the tests pytest.
