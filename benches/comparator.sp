@@ -11,10 +11,10 @@ ipd pd vss dc 0
 
 xcomparator vdd vss inp inn clk out comparator
 
-* -5 mV to +5 mV about that common mode over 1 us
+* -5 mV to +5 mV about that common mode over 0.5 us, 0.2 mV a clock cycle
 vcommon common 0 dc 0
-vinp sourcep common pwl(0 -5m 1u 5m)
-vinn sourcen common pwl(0 5m 1u -5m)
+vinp sourcep common pwl(0 -5m 0.5u 5m)
+vinn sourcen common pwl(0 5m 0.5u -5m)
 rinp sourcep inp 1k
 rinn sourcen inn 1k
 cinp inp 0 100f
@@ -36,7 +36,7 @@ save vdd inp inn clk out
 
 * The default reltol of 1e-3 gives about 1 mV of false hysteresis at the flip.
 option reltol=1e-4
-tran 0.1n 1u
+tran 0.1n 0.5u
 
 let half = v(vdd)[0]/2
 
