@@ -21,30 +21,32 @@ The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter
 
 ## Results
 
-Every figure below is from one `signoff run signoff/receiver.toml` on the schematic netlists (estimated wire loads, junction areas), at the corner named. Nothing is extracted yet. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+Every figure below is from the `signoff run` of both configurations in one `.ci/run` of commit f497c37, at the corner named. In every bench the RGC core is its layout, extracted by Magic with capacitance only, and the other leaves are schematics with estimated wire loads and junction areas. The comparator row is the comparator's schematic alone (the receiver in that deck only sets the input common mode). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-| row | limit | tt | worst corner | bench |
-|---|---|---|---|---|
-| transimpedance at 20 MHz | at least 66 dBohm | 71.9 | 70.3 (ff_cold) | ac |
-| -3 dB bandwidth | at least 180 MHz | 496 | 403 (ss_hot) | ac |
-| booster loop phase margin | at least 50 deg | 68.9 | 65.3 (ff_cold) | loop |
-| input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 173 | 181 (ss_hot) | noise |
-| eye height, 10 uA and 500 uA | at least 50 % | 76.2, 84.5 | 72.7 (ff_cold, 10 uA) | eye |
-| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.97, 0.95 | 0.92 (ss_hot, 500 uA) | eye |
-| offset after trim | at most 6 mV | 0.41 | 0.99 (ss_cold) | calibration |
-| offset after trim, 10 mismatch samples | at most 6 mV | 4.10 (worst sample) | | calibration |
-| offset before trim, reported | | 1.4; sigma 5.3 over 10 samples | 1.7 (ff_cold) | calibration |
-| calibration time, reported | | 0.78 us | | calibration |
-| comparator offset, sigma of 30 samples | at most 1.5 mV | 0.45 (of the printed magnitudes) | | comparator |
-| power, dark input | at most 4.5 mW | 1.37 | | power |
-| bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | system |
-| mid-band input resistance (stretch) | at most 60 ohm | 43.8 | 70.3 (ss_hot), missed | ac |
+| row | limit | tt | worst corner | netlist | bench |
+|---|---|---|---|---|---|
+| transimpedance at 20 MHz | at least 66 dBohm | 71.8 | 70.0 (ff_cold) | extracted core | ac |
+| -3 dB bandwidth | at least 180 MHz | 469 | 377 (ss_hot) | extracted core | ac |
+| booster loop phase margin, whole receiver | at least 50 deg | 68.6 | 65.3 (ff_cold) | extracted core | loop |
+| booster loop phase margin, core alone (`signoff/rgc.toml`) | at least 50 deg | | 65.2 (ff_cold) | extracted core | loop |
+| input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 175 | 181 (ss_hot) | extracted core | noise |
+| eye height, 10 uA and 500 uA | at least 50 % | 77.5, 84.4 | 72.0 (ff_cold, 10 uA) | extracted core | eye |
+| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.97, 0.95 | 0.92 (ss_hot, 500 uA) | extracted core | eye |
+| offset after trim | at most 6 mV | 0.40 | 0.66 (ss_cold) | extracted core | calibration |
+| offset after trim, 10 mismatch samples | at most 6 mV | 2.12 (worst sample) | | extracted core | calibration |
+| offset before trim, reported | | 1.2; sigma 3.9 over 10 samples | 2.8 (ss_cold) | extracted core | calibration |
+| calibration time, reported | | 0.78 us | | extracted core | calibration |
+| comparator offset, sigma of 30 signed samples | at most 1.5 mV | 0.83 | | schematic | comparator |
+| power, dark input | at most 4.5 mW | 1.35 | | extracted core | power |
+| bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | extracted core | system |
+| mid-band input resistance (stretch) | at most 60 ohm | 46.1 | 75.2 (ss_hot), missed | extracted core | ac |
+| core area, reported | | 2376 um2 (54 x 44 um) | | layout | |
 
-The model rows, the logic bench and reset test, the OpenROAD flow rows and the drawn core are not built yet. They stand in `signoff/pending` with their reasons, so the sign-off currently ends `SIGNOFF OPEN`.
+The drawn core passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS, and `signoff/rgc.toml` ends `SIGNOFF PASS`. Extraction adds 282 fF of wiring capacitance in all, of which about 46 fF sits on `in`. The model rows, the logic bench and reset test and the OpenROAD flow rows are not built yet. They stand in `signoff/pending` with their reasons, so `signoff/receiver.toml` ends `SIGNOFF OPEN`.
 
-The loop bench measures the booster loop by Tian's method. For that, `rgc` holds a zero-volt source and a zero-amp source at the M5 gate as its test point. They carry nothing, and only the loop bench gives them an AC value.
+The mismatch rows come from fixed seeds, and a change in the netlist (the extracted core, say) deals every device a new draw. Over the three sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15 and 0.83 mV, so its margin to 1.5 mV is smaller than one run suggests. Note also that each trim DAC bit is one device with `m` copies, and ngspice gives all copies one mismatch draw. The MSB's error is therefore that of one device, where 32 independent units would average theirs, so the trimmed offsets of the mismatch run are somewhat pessimistic for the DAC.
 
-The comparator row takes the sigma of the offset magnitudes that the bench prints, which reads about 0.6 of the sigma of the signed offset. The signed input at the flip, which the bench also prints, has a sigma of 0.75 mV over the same 30 samples.
+At the crossed corners of `make crossed` (`doc/crossed_corners.md`) every row with a limit is met. The closest is noise, 192 nA at sf_hot. At the 500 uA peak M5 leaves saturation by 25 mV at ss_hot and 14 mV at fs_hot (`make op`, schematic), yet the 500 uA eye at ss_hot still opens 77 % (eye bench).
 
 ## Sign-off
 
