@@ -27,13 +27,13 @@ foreach current 0 500u
   echo "  M4: vds - vdsat = $&margin mV"
   let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M5: vds - vdsat = $&margin mV"
+  let m5_margin_mv = margin
   let margin = 1e3 * (abs(@m.xdut.xopen.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   echo "  M6: vds - vdsat = $&margin mV"
 end
 
 * the last point is the 500 uA peak
-let m5_margin_peak_mv = 1e3 * (abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xopen.xrgc.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-echo "m5_margin_peak_mv = $&m5_margin_peak_mv"
+echo "m5_margin_peak_mv = $&m5_margin_mv"
 rusage time
 .endc
 .end
