@@ -35,6 +35,8 @@ alter vcode0 dc=0
 
 ac dec 50 100k 3g
 let tz = mag(v(outp) - v(outn))
+set wr_singlescale
+wrdata ac_tz.txt tz
 let rin = mag(v(in)) / mag((v(pd) - v(in)) / 50)
 meas ac tz20 find tz at=20e6
 meas ac rin20 find rin at=20e6

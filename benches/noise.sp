@@ -20,6 +20,9 @@ echo "tz20_ohm = $tz20_ohm"
 
 * KLU breaks .noise: the default sparse solver stays
 noise v(outp, outn) ipd dec 20 10k 180e6 1
+setplot noise1
+set wr_singlescale
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let irn_na = 1e9 * onoise_total / $tz20_ohm
 echo "irn_na = $&irn_na"

@@ -1,0 +1,1 @@
+"""Behavioural model of the receiver front end, built on block runs at one corner."""

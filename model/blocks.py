@@ -1,0 +1,367 @@
+"""Block runs that give the model its parameters, and the reading of their output."""
+
+import dataclasses
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# device: (instance path under the receiver, kit model)
+DEVICES = {
+    "m1": ("xrgc.xm1", "nfet_01v8_lvt"),
+    "m2": ("xrgc.xm2", "pfet_01v8_lvt"),
+    "m3": ("xrgc.xm3", "nfet_01v8_lvt"),
+    "m4": ("xrgc.xm4", "pfet_01v8_lvt"),
+    "m5": ("xrgc.xm5", "nfet_01v8_lvt"),
+    "m6": ("xrgc.xm6", "nfet_01v8_lvt"),
+    "clamp": ("xrgc.xmclamp", "nfet_01v8_lvt"),
+    "sink": ("xrgc.xmsink", "nfet_01v8"),
+    "bleed": ("xrgc.xmbleed", "pfet_01v8"),
+    "pair": ("xpostamp.xmin", "nfet_01v8_lvt"),
+    "pair_ref": ("xpostamp.xmref", "nfet_01v8_lvt"),
+    "tail": ("xpostamp.xmtail", "nfet_01v8"),
+    "follower": ("xbuffer.xmfp", "nfet_01v8"),
+    "follower_sink": ("xbuffer.xmsp", "nfet_01v8"),
+    "comparator_input": ("xcomparator.xminp", "pfet_01v8_lvt"),
+    "vcp_leg": ("xbias.xmcpleg", "nfet_01v8"),
+    "vcp_diode": ("xbias.xmcp4", "pfet_01v8_lvt"),
+    "vcp_top": ("xbias.xmcp2", "pfet_01v8_lvt"),
+    "dac_half": ("xtrimdac.xmhalf", "nfet_01v8"),
+    **{f"dac_unit{bit}": (f"xtrimdac.xmu{bit}", "nfet_01v8") for bit in range(6)},
+}
+
+# devices whose drain noise the model carries, measured alone at their own bias
+NOISE_DEVICES = (
+    "m1", "m5", "m6", "sink", "bleed", "pair", "follower", "follower_sink",
+    "vcp_leg", "vcp_diode", "vcp_top", "dac_half", *(f"dac_unit{bit}" for bit in range(6)),
+)
+NOISE_LOW_HZ = 1e5
+NOISE_HIGH_HZ = 1e8
+
+DEVICE_PARAMETERS = (
+    "id", "gm", "gmbs", "gds", "vgs", "vds", "vbs", "vth", "vdsat",
+    "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs",
+)
+
+# trim DAC switches on the post-amplifier's positive output, one per bit
+DAC_SWITCHES = [f"xtrimdac.xmsp{bit}" for bit in range(6)]
+
+RESISTORS = {
+    "r_g": "xrgc.xrg.x0",
+    "r_load": "xpostamp.xrlp",
+    "r_avg": "xpostamp.xravg",
+}
+
+NODES = {
+    "v_in": "in",
+    "v_out": "xdut.rgc_out",
+    "v_boost": "gate5",
+    "v_pa": "xdut.pa_p",
+    "v_outp": "outp",
+    "v_vdd": "vdd",
+    "v_sink_source": "xdut.xrgc.sink_source",
+    "v_avg": "xdut.xpostamp.avg",
+}
+
+# nets of the drawn core whose wiring capacitance comes from its extraction
+CORE_NETS = ("in", "out", "boost", "gate5", "gate6")
+
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_.]*) = (\S+)\s*$")
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+def probe(path, model, parameter):
+    return f"@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
+
+
+def resistor_probes(name, path):
+    """Head and body resistance and the two halves of the substrate capacitance."""
+    base = f"xdut.{path}"
+    return {
+        f"{name}.r_head": f"@r.{base}.rhead[resistance]",
+        f"{name}.r_body": f"@r.{base}.rbody[resistance]",
+        f"{name}.c_end0": f"@c.{base}.xc0.c0[capacitance]",
+        f"{name}.c_end1": f"@c.{base}.xc1.c0[capacitance]",
+    }
+
+
+def probes():
+    found = {}
+    for device, (path, model) in DEVICES.items():
+        for parameter in DEVICE_PARAMETERS:
+            found[f"{device}.{parameter}"] = probe(path, model, parameter)
+    for bit, path in enumerate(DAC_SWITCHES):
+        found[f"dac{bit}.capbd"] = probe(path, "nfet_01v8", "capbd")
+        found[f"dac{bit}.cgdo"] = probe(path, "nfet_01v8", "cgdo")
+    for name, path in RESISTORS.items():
+        found.update(resistor_probes(name, path))
+    found["c_boost"] = "@c.xdut.xrgc.xcc.c1[capacitance]"
+    found["c_avg"] = "@c.xdut.xpostamp.xcavg.c1[capacitance]"
+    for name, node in NODES.items():
+        found[name] = f"v({node})"
+    return found
+
+
+def schematic_core(source, target, scale=None):
+    """The schematic rgc under its own name, so it can sit beside the extracted one.
+
+    scale: {instance: factor} widens devices of the copy (the width sweep).
+    """
+    text = pathlib.Path(source).read_text()
+    renamed, count = re.subn(r"^\.subckt rgc ", ".subckt rgc_schematic ", text, flags=re.M)
+    if count != 1:
+        raise BlockRunError(f"{source}: no subcircuit rgc")
+    for instance, factor in (scale or {}).items():
+        pattern = re.compile(rf"^({re.escape(instance)} .*? W=)([0-9.]+)", re.M | re.I)
+        renamed, count = pattern.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.4g}",
+                                      renamed)
+        if count != 1:
+            raise BlockRunError(f"{source}: no device {instance} to widen")
+    pathlib.Path(target).write_text(renamed)
+
+
+def schematic_receiver(source, target):
+    """receiver_open with the schematic rgc in it, loop joined by the caller."""
+    lines = pathlib.Path(source).read_text().splitlines()
+    start = next((i for i, line in enumerate(lines) if line.startswith(".subckt receiver_open ")), None)
+    if start is None:
+        raise BlockRunError(f"{source}: no subcircuit receiver_open")
+    stop = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
+    body = lines[start:stop + 1]
+    body[0] = body[0].replace("receiver_open", "receiver_schematic", 1)
+    swapped = 0
+    for index, line in enumerate(body):
+        if line.startswith("xrgc ") and line.split()[-1] == "rgc":
+            body[index] = line[: -len("rgc")] + "rgc_schematic"
+            swapped += 1
+    if swapped != 1:
+        raise BlockRunError(f"{source}: no rgc instance in receiver_open")
+    pathlib.Path(target).write_text("\n".join(body) + "\n")
+
+
+def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
+    """Operating point of the receiver with the schematic core, printing every probe.
+
+    analysis: more control lines after the probes (the width sweep adds its ac run).
+    """
+    folder = pathlib.Path(folder)
+    schematic_core(ROOT / "build/xschem/rgc.spice", folder / "rgc_schematic.spice", scale)
+    schematic_receiver(ROOT / "cells/receiver.spice", folder / "receiver_schematic.spice")
+    lines = [
+        "* model parameters: receiver with the schematic rgc, at one operating point",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {folder / 'rgc_schematic.spice'}",
+        f".include {folder / 'receiver_schematic.spice'}",
+        f".include {ROOT / 'benches/include/frontend.sp'}",
+        f".include {ROOT / 'benches/include/midcode.sp'}",
+        "xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision"
+        " gate5 gate5 receiver_schematic",
+        "vsupply vdd 0 {vdd}",
+        "rsettle settle vss 1k",
+        "ipd pd vss dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for name, expression in probes().items():
+        lines.append(f"let value = {expression}")
+        lines.append(f'echo "{name} = $&value"')
+    lines += [analysis, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def instance_parameters(path):
+    """Size parameters of a schematic device, from its cell's xschem netlist."""
+    cell, instance = path.split(".")
+    source = ROOT / "build/xschem" / f"{cell[1:]}.spice"
+    joined = []
+    for line in source.read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            model = next((i for i, field in enumerate(fields) if field.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                break
+            return " ".join(fields[model + 1:])
+    raise BlockRunError(f"{source}: no device {instance}")
+
+
+def device_size(path):
+    """(W, L, copies) in um of a schematic device."""
+    values = dict(re.findall(r"\b(W|L|mult)=([0-9.]+)\b", instance_parameters(path)))
+    if "W" not in values or "L" not in values:
+        raise BlockRunError(f"no W and L for {path}")
+    return float(values["W"]), float(values["L"]), float(values.get("mult", 1))
+
+
+def device_noise_deck(header, figures):
+    """Each noise device alone at its own operating point, drain current read through 1 ohm."""
+    lines = [
+        "* model parameters: drain current noise of single devices at their operating points",
+        f".include {header}",
+    ]
+    for index, name in enumerate(NOISE_DEVICES):
+        path, model = DEVICES[name]
+        # BSIM4 reports a PMOS's terminal voltages with the signs of an NMOS
+        sign = -1.0 if model.startswith("pfet") else 1.0
+        lines += [
+            f"vg{index} g{index} 0 dc {sign * figures[name + '.vgs']:.6g} ac 1",
+            f"vb{index} b{index} 0 dc {sign * figures[name + '.vbs']:.6g}",
+            f"vd{index} dd{index} 0 dc {sign * figures[name + '.vds']:.6g}",
+            f"rsense{index} dd{index} d{index} 1 noisy=0",
+            f"x{index} d{index} g{index} 0 b{index} sky130_fd_pr__{model} {instance_parameters(path)}",
+        ]
+    lines += [".control", "set num_threads=1", "op"]
+    for index, name in enumerate(NOISE_DEVICES):
+        lines += [
+            f"noise v(d{index}) vg{index} dec 1 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
+            "setplot noise1",
+            "let low = onoise_spectrum[0] * onoise_spectrum[0]",
+            "let high = onoise_spectrum[length(onoise_spectrum) - 1] * onoise_spectrum[length(onoise_spectrum) - 1]",
+            f'echo "{name}.noise_low = $&low"',
+            f'echo "{name}.noise_high = $&high"',
+            "setplot const",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def device_noise(figures, name):
+    """(thermal A^2/Hz, flicker A^2) so that the density is thermal + flicker / f."""
+    low, high = figures[f"{name}.noise_low"], figures[f"{name}.noise_high"]
+    flicker = max(low - high, 0.0) / (1.0 / NOISE_LOW_HZ - 1.0 / NOISE_HIGH_HZ)
+    return high - flicker / NOISE_HIGH_HZ, flicker
+
+
+def noise_names():
+    return [f"{name}.noise_{end}" for name in NOISE_DEVICES for end in ("low", "high")]
+
+
+def read_figures(text, expected=None):
+    """name = number lines; every expected name must be there and be a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BlockRunError(f"garbled figure: {line.strip()!r}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise BlockRunError(f"figure is not finite: {line.strip()!r}")
+        found[match.group(1)] = value
+    if expected is not None:
+        missing = [name for name in expected if name not in found]
+        if missing:
+            raise BlockRunError(f"missing figures: {', '.join(missing[:5])}")
+    return found
+
+
+def run_ngspice(deck_text, folder, name):
+    """Runs one deck in batch mode, returns its output; any ngspice error fails."""
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False
+    )
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"^\s*(Error|error:)", line)]
+    if result.returncode != 0 or errors:
+        raise BlockRunError(f"ngspice failed on {deck}: {errors[:3] or result.returncode}")
+    return log
+
+
+def core_wiring(netlist):
+    """Wiring capacitance on each net of the extracted core, coupling counted as to ground."""
+    text = pathlib.Path(netlist).read_text()
+    match = re.search(r"^\.subckt rgc .*?^\.ends", text, flags=re.M | re.S)
+    if not match:
+        raise BlockRunError(f"{netlist}: no subcircuit rgc")
+    wiring = {net: 0.0 for net in CORE_NETS}
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+            continue
+        value = spice_number(fields[3])
+        for net in fields[1:3]:
+            if net in wiring:
+                wiring[net] += value
+    return wiring
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", text.lower())
+    if not match:
+        raise BlockRunError(f"unreadable value {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def wire_loads(source):
+    """The estimated wire loads (cw_*) of receiver.spice, by net."""
+    loads = {}
+    for line in pathlib.Path(source).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("cw_"):
+            loads[fields[1]] = loads.get(fields[1], 0.0) + spice_number(fields[3])
+    if not loads:
+        raise BlockRunError(f"{source}: no wire loads")
+    return loads
+
+
+@dataclasses.dataclass
+class Device:
+    """Small-signal parameters of one device at its operating point."""
+
+    id: float
+    gm: float
+    gmb: float
+    gds: float
+    vgs: float
+    vds: float
+    vth: float
+    vdsat: float
+    c_gs: float
+    c_gd: float
+    c_gb: float
+    c_db: float
+    c_sb: float
+
+    @property
+    def c_gg(self):
+        return self.c_gs + self.c_gd + self.c_gb
+
+
+def device(figures, name):
+    """BSIM4 reports intrinsic transcapacitances as negative and overlaps apart."""
+    value = lambda parameter: figures[f"{name}.{parameter}"]
+    return Device(
+        id=abs(value("id")),
+        gm=value("gm"),
+        gmb=value("gmbs"),
+        gds=value("gds"),
+        vgs=value("vgs"),
+        vds=value("vds"),
+        vth=value("vth"),
+        vdsat=value("vdsat"),
+        c_gs=-value("cgs") + value("cgso"),
+        c_gd=-value("cgd") + value("cgdo"),
+        c_gb=-value("cgb") + value("cgbo"),
+        c_db=value("capbd"),
+        c_sb=value("capbs"),
+    )
