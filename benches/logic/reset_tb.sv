@@ -1,0 +1,312 @@
+`timescale 1ns/1ps
+
+// Reset test of the calibration logic: asynchronous reset in every state and at power-up
+module reset_tb;
+
+    localparam real PERIOD_NS     = 40.0;
+    localparam int  SETTLE_CYCLES = 8;
+    localparam int  STEPS         = 6;
+    localparam int  RUN_CYCLES    = 40;
+    localparam int  CYCLE_LIMIT   = 20000;
+
+    localparam logic [5:0] RESET_CODE = 6'b100000;
+
+    typedef enum int {
+        SETTLING_FIRST,
+        SETTLING_LAST,
+        TRIAL_FIRST,
+        COMPARE_FIRST,
+        TRIAL_MID,
+        COMPARE_MID,
+        COMPARE_LAST,
+        HOLDING
+    } target_t;
+
+    int unknowns = 0;
+    int wrong    = 0;
+    int cycles   = 0;
+
+    // The main instance powers up with reset high and the clock running, so its flops
+    // start unknown until the first assertion.
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       decision;
+    logic [5:0] code;
+    logic       compare;
+    logic       settle;
+    logic       done;
+
+    bit         armed = 0;
+    int         since_release = 0;
+    logic [3:0] seen = '0;
+    real        edge_at = 0.0;
+
+    calibration dut (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .decision(decision),
+        .code    (code),
+        .compare (compare),
+        .settle  (settle),
+        .done    (done)
+    );
+
+    frontend_model #(.SEED(3)) model (
+        .code    (code),
+        .compare (compare),
+        .decision(decision)
+    );
+
+    // The cold instance gets reset at power-up with its clock stopped.
+    logic       cold_clk = 1'b0;
+    logic       cold_rst_n = 1'bx;
+    logic       cold_decision;
+    logic [5:0] cold_code;
+    logic       cold_compare;
+    logic       cold_settle;
+    logic       cold_done;
+    logic [3:0] cold_seen = '0;
+    bit         cold_finished = 0;
+
+    calibration cold (
+        .clk     (cold_clk),
+        .rst_n   (cold_rst_n),
+        .decision(cold_decision),
+        .code    (cold_code),
+        .compare (cold_compare),
+        .settle  (cold_settle),
+        .done    (cold_done)
+    );
+
+    frontend_model #(.SEED(5)) cold_model (
+        .code    (cold_code),
+        .compare (cold_compare),
+        .decision(cold_decision)
+    );
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    always @(posedge clk) begin
+        edge_at = $realtime;
+        cycles++;
+        if (cycles > CYCLE_LIMIT) begin
+            $display("error: no end after %0d cycles", CYCLE_LIMIT);
+            $fatal(1);
+        end
+    end
+
+    task automatic check(input string where, input logic [5:0] code_now, input logic compare_now,
+                         input logic settle_now, input logic done_now, input bit at_reset,
+                         inout logic [3:0] seen_now);
+        string names[3];
+        logic  values[3];
+        logic  expected[3];
+
+        names    = '{"compare", "settle", "done"};
+        values   = '{compare_now, settle_now, done_now};
+        expected = '{1'b0, 1'b1, 1'b0};
+
+        for (int index = 0; index < 3; index++) begin
+            if ($isunknown(values[index])) begin
+                if (!seen_now[index]) begin
+                    unknowns++;
+                    $display("unknown: %s is %b %s", names[index], values[index], where);
+                end
+                seen_now[index] = 1'b1;
+            end else if (at_reset && values[index] !== expected[index]) begin
+                wrong++;
+                $display("miss: %s is %b %s", names[index], values[index], where);
+            end
+        end
+
+        if ($isunknown(code_now)) begin
+            if (!seen_now[3]) begin
+                unknowns++;
+                $display("unknown: code is %b %s", code_now, where);
+            end
+            seen_now[3] = 1'b1;
+        end else if (at_reset && code_now !== RESET_CODE) begin
+            wrong++;
+            $display("miss: code is %b %s", code_now, where);
+        end
+    endtask
+
+    task automatic check_main(input string where, input bit at_reset);
+        check(where, code, compare, settle, done, at_reset, seen);
+    endtask
+
+    // every clock edge of the main instance once it has been reset
+    always @(posedge clk) begin
+        #0.5;
+        if (rst_n === 1'b1)
+            since_release++;
+        if (armed) begin
+            if (rst_n === 1'b0)
+                check_main($sformatf("at a clock edge in reset, %0.1f ns", $realtime), 1);
+            else if (since_release < SETTLE_CYCLES)
+                check_main($sformatf("%0d clock edges after release", since_release), 1);
+            else
+                check_main($sformatf("%0d clock edges after release", since_release), 0);
+        end
+    end
+
+    task automatic assert_reset(input string where);
+        rst_n = 1'b0;
+        armed = 1;
+        seen  = '0;
+        #0.1 check_main($sformatf("0.1 ns after reset %s", where), 1);
+    endtask
+
+    task automatic release_reset();
+        rst_n         = 1'b1;
+        since_release = 0;
+        #0.1 check_main("0.1 ns after release", 1);
+    endtask
+
+    // Runs from a release until the logic enters the target state, then resets it
+    // phase_ns after that clock edge, for hold_edges clock edges.
+    task automatic reset_in(input target_t target, input real phase_ns, input int hold_edges,
+                            input real release_ns);
+        int   edges;
+        int   pulses;
+        int   done_edges;
+        bit   reached;
+        logic last_compare;
+        real  to_next_edge;
+
+        edges        = 0;
+        pulses       = 0;
+        done_edges   = 0;
+        reached      = 0;
+        last_compare = 1'b0;
+
+        while (!reached && edges < RUN_CYCLES) begin
+            @(posedge clk);
+            #0.5 edges++;
+            if (compare === 1'b1 && last_compare !== 1'b1)
+                pulses++;
+            if (done === 1'b1)
+                done_edges++;
+            case (target)
+                SETTLING_FIRST: reached = edges == 1;
+                SETTLING_LAST:  reached = edges == SETTLE_CYCLES - 1;
+                TRIAL_FIRST:    reached = settle === 1'b0;
+                COMPARE_FIRST:  reached = compare === 1'b1;
+                TRIAL_MID:      reached = pulses == 3 && compare === 1'b0;
+                COMPARE_MID:    reached = pulses == 4 && compare === 1'b1;
+                COMPARE_LAST:   reached = pulses == STEPS && compare === 1'b1;
+                HOLDING:        reached = done_edges == 3;
+            endcase
+            last_compare = compare;
+        end
+        if (!reached) begin
+            wrong++;
+            $display("miss: %s not reached within %0d cycles of release", target.name(), RUN_CYCLES);
+            return;
+        end
+
+        // phase 40 falls on the next clock edge, as the state is left
+        if (phase_ns >= PERIOD_NS)
+            @(posedge clk);
+        else
+            #(phase_ns - 0.5);
+        assert_reset($sformatf("in %s, %0.1f ns after its clock edge", target.name(), phase_ns));
+
+        to_next_edge = edge_at + PERIOD_NS - $realtime;
+        if (hold_edges == 0 && to_next_edge > 3.0)
+            #2.4;
+        else begin
+            repeat (hold_edges == 0 ? 1 : hold_edges) @(posedge clk);
+            #(release_ns);
+        end
+        release_reset();
+    endtask
+
+    // main instance
+    initial begin
+        real     phases[6];
+        real     releases[5];
+        int      holds[3];
+        int      scenario;
+        target_t target;
+
+        phases   = '{1.0, 9.0, 20.0, 31.0, 39.5, 40.0};
+        releases = '{4.0, 15.0, 20.0, 27.0, 38.0};
+        holds    = '{0, 1, 3};
+
+        // reset from the unknown power-up state, clock running
+        repeat (2) @(posedge clk);
+        #13 assert_reset("from power-up, clock running");
+        repeat (2) @(posedge clk);
+        #15 release_reset();
+
+        scenario = 0;
+        target   = target.first();
+        do begin
+            foreach (phases[phase_index]) begin
+                reset_in(target, phases[phase_index], holds[scenario % 3], releases[scenario % 5]);
+                scenario++;
+            end
+            target = target.next();
+        end while (target != target.first());
+
+        // the last release must reach done with every output known
+        begin
+            int edges;
+            edges = 0;
+            while (done !== 1'b1 && edges < RUN_CYCLES) begin
+                @(posedge clk);
+                #1 edges++;
+            end
+            if (done !== 1'b1) begin
+                wrong++;
+                $display("miss: no done within %0d cycles of the last release", RUN_CYCLES);
+            end
+            repeat (3) @(posedge clk);
+            #1;
+        end
+
+        wait (cold_finished);
+        $display("%0d resets of the running logic, one at power-up with the clock stopped", scenario + 1);
+        $display("reset_failures = %0d", wrong);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+    // cold instance
+    task automatic check_cold(input string where, input bit at_reset);
+        check(where, cold_code, cold_compare, cold_settle, cold_done, at_reset, cold_seen);
+    endtask
+
+    initial begin
+        int edges;
+
+        // X to 0 after time zero, so that the flops see a falling edge
+        #1 cold_rst_n = 1'b0;
+        #0.1 check_cold("at power-up with the clock stopped", 1);
+
+        #48.9;
+        fork
+            forever #(PERIOD_NS / 2.0) cold_clk = ~cold_clk;
+        join_none
+        repeat (3) begin
+            @(posedge cold_clk);
+            #0.5 check_cold("at a clock edge in the power-up reset", 1);
+        end
+
+        #14.5 cold_rst_n = 1'b1;
+        #0.1 check_cold("0.1 ns after the power-up release", 1);
+        edges = 0;
+        while (cold_done !== 1'b1 && edges < RUN_CYCLES) begin
+            @(posedge cold_clk);
+            #0.5 edges++;
+            check_cold($sformatf("%0d clock edges after the power-up release", edges), edges < SETTLE_CYCLES);
+        end
+        if (cold_done !== 1'b1) begin
+            wrong++;
+            $display("miss: no done within %0d cycles of the power-up release", RUN_CYCLES);
+        end
+        cold_finished = 1;
+    end
+
+endmodule
