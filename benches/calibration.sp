@@ -31,7 +31,7 @@ meas tran trimmed avg diff from=$&hold_start to=$&hold_stop
 let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / v(vdd)
 meas tran final_code find code at=$&hold_stop
 
-let untrimmed_mv = abs(untrimmed) * 1e3
+let untrimmed_mv = untrimmed * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let time_us = (done_at - 220n) * 1e6
 let average_lag_mv = average_lag * 1e3

@@ -1,0 +1,3 @@
+* bias
+.subckt bias vdd vss iref
+.ends

@@ -1,0 +1,3 @@
+* rgc, extracted by Magic
+.subckt rgc vdd vss in out
+.ends

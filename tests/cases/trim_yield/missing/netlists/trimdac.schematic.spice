@@ -1,0 +1,3 @@
+* trimdac
+.subckt trimdac vdd vss
+.ends
