@@ -12,7 +12,8 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup netlists rtl stimulus test unit signoff system op gain-mismatch crossed clean
+.PHONY: all setup netlists rtl stimulus test unit signoff system op gain-mismatch crossed clean \
+	model rin-sweep logic flow datasheet trim-yield
 
 all: setup netlists layout rtl stimulus
 
@@ -83,6 +84,42 @@ op: all
 		signoff sim signoff/receiver.toml op --corner $$corner || exit 1; \
 		signoff sim signoff/receiver.toml op_devices --corner $$corner --schematic || exit 1; \
 	done
+
+# the model at one corner, against the transistors' own ac run
+model: all
+	signoff sim signoff/receiver.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# input resistance against booster and M5 width, schematic core, with the model beside it
+rin-sweep: all
+	signoff sim signoff/receiver.toml rin_sweep --corner tt --out build/rin_sweep
+	$(PYTHON) tools/rin_sweep_report.py build/rin_sweep/spec/rin_sweep/tt/rin_sweep.json
+
+# calibration logic in Icarus: search bench and reset test
+logic: rtl
+	bash benches/logic/run.sh build/logic
+
+# start-up trim over fixed-seed mismatch samples at tt on the extracted core, with the model
+# beside it, tabled in doc/trim_yield.md
+TRIM_SAMPLES ?= 100
+TRIM_RUN := build/trim_yield/run
+
+# signoff sim exits 1 on a sample above its limit as well as on a broken run, so its status is
+# ignored and the script reads every sample's log, counting a run without figures as a failure
+trim-yield: all
+	rm -rf $(TRIM_RUN) build/trim_yield/model
+	signoff sim signoff/receiver.toml calibration --corner tt --samples $(TRIM_SAMPLES) --out $(TRIM_RUN) -j 3 || true
+	signoff sim signoff/receiver.toml model --corner tt --out build/trim_yield/model
+	$(PYTHON) tools/trim_yield.py --run $(TRIM_RUN) --samples $(TRIM_SAMPLES) \
+		--model build/trim_yield/model/spec/model/tt/model.json
+
+# datasheet tables and plots from the last `make signoff`; RUN names that run in the text
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: give RUN=\"the run that made build/signoff\""; exit 1; }
+	$(PYTHON) tools/datasheet.py --name "$(RUN)"
+
+# calibration logic through the stock OpenROAD flow
+flow:
+	flow/run.sh build/flow
 
 # transimpedance and bandwidth over 10 fixed-seed mismatch samples at tt
 gain-mismatch: all

@@ -1,0 +1,48 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+
+import datasheet  # noqa: E402
+
+MINIMUM = {"name": "transimpedance", "min": 66, "unit": "dBohm", "about": "transimpedance"}
+MAXIMUM = {"name": "noise", "max": 200, "unit": "nA rms", "about": "noise"}
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 71.8, ""), ("ff_cold", 70.0, "")],
+    [("ff_cold", 70.0, ""), ("tt", 71.8, "")],
+])
+def test_worst_against_a_minimum_in_both_orders(entries):
+    assert datasheet.worst(MINIMUM, entries) == ("ff_cold", 70.0, "")
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 175.0, ""), ("ss_hot", 181.0, "")],
+    [("ss_hot", 181.0, ""), ("tt", 175.0, "")],
+])
+def test_worst_against_a_maximum_in_both_orders(entries):
+    assert datasheet.worst(MAXIMUM, entries) == ("ss_hot", 181.0, "")
+
+
+def test_table_marks_the_source():
+    values = {"transimpedance": [("tt", 71.8, "dBohm"), ("ff_cold", 70.0, "dBohm")]}
+    table = datasheet.performance_table(values, {"transimpedance": MINIMUM})
+    assert "| transimpedance | at least 66 dBohm | 71.8 | 70 (ff_cold) | extracted core |  |" in table
+
+
+def test_table_fails_on_a_missing_row():
+    with pytest.raises(ValueError):
+        datasheet.performance_table({}, {"noise": MAXIMUM})
+
+
+def test_columns_garbled_fail(tmp_path):
+    path = tmp_path / "curve.txt"
+    path.write_text("1e6 70.0\n2e6 abc\n")
+    with pytest.raises(ValueError):
+        datasheet.read_columns(path)
+    path.write_text("")
+    with pytest.raises(ValueError):
+        datasheet.read_columns(path)

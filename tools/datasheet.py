@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its plots from one signoff run of both configurations."""
+
+import argparse
+import csv
+import json
+import pathlib
+import sys
+import tomllib
+
+import matplotlib
+import numpy
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from lumen import eye, prbs, stimulus  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+EXTRACTED = "extracted core"
+SOURCES = {
+    "comparator_offset": "schematic",
+    "model_transimpedance": "model",
+    "model_bandwidth": "model",
+    "sensitivity": "model",
+    "logic_bench": "RTL, Icarus",
+    "logic_reset": "RTL, Icarus",
+    "flow_violations": "routed logic, OpenROAD",
+    "flow_setup_slack": "routed logic, OpenROAD",
+    "flow_hold_slack": "routed logic, OpenROAD",
+    "core_area": "layout",
+}
+
+PINS = [
+    ("vdd", "supply", "1.71 to 1.89 V"),
+    ("vss", "ground", ""),
+    ("in", "analog in", "photodiode cathode, anode at vss; current is drawn out of the pin"),
+    ("outp, outn", "analog out", "differential output, 100 fF per side"),
+    ("iref", "analog in", "10 uA bias reference into the pin"),
+    ("code0 to code5", "digital in", "trim code from the calibration logic"),
+    ("compare", "digital in", "comparator clock, high to decide"),
+    ("settle", "digital in", "high to bypass the averaging RC and the bias filters"),
+    ("decision", "digital out", "1 when outp is above outn"),
+]
+
+LOGIC_PINS = [
+    ("clk", "in", "25 MHz from the host"),
+    ("rst_n", "in", "asynchronous reset, low active"),
+    ("decision", "in", "from the receiver"),
+    ("code[5:0], compare, settle", "out", "to the receiver"),
+    ("done", "out", "high once the trim code is held"),
+]
+
+
+def read_values(run):
+    found = {}
+    with open(run / "spec" / "values.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            found.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
+    if not found:
+        raise ValueError(f"{run}: no values")
+    return found
+
+
+def limits():
+    text = (ROOT / "signoff" / "receiver.limits.toml").read_text()
+    return {spec["name"]: spec for spec in tomllib.loads(text)["spec"]}
+
+
+def worst(spec, entries):
+    """The entry nearest its limit: the least against a min, the largest against a max."""
+    if "min" in spec:
+        return min(entries, key=lambda entry: entry[1])
+    return max(entries, key=lambda entry: entry[1])
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec:
+        return f"at least {number(spec['min'])} {unit}".strip()
+    if "max" in spec:
+        return f"at most {number(spec['max'])} {unit}".strip()
+    return "reported"
+
+
+def performance_table(values, specs):
+    lines = ["| row | limit | tt | worst corner | from | stretch |", "|---|---|---|---|---|---|"]
+    for name, spec in specs.items():
+        entries = values.get(name)
+        if not entries:
+            raise ValueError(f"no value of row {name} in the run")
+        typical = [entry for entry in entries if entry[0] == "tt"]
+        corner_entries = [entry for entry in entries if entry[0] in CORNERS]
+        typical_text = number(typical[0][1]) if typical else ""
+        if len(entries) > 1 and name.startswith("eye_"):
+            typical_text = ", ".join(number(entry[1]) for entry in entries if entry[0].startswith("tt "))
+        chosen = worst(spec, entries if not corner_entries or name.startswith("eye_") else corner_entries)
+        worst_text = f"{number(chosen[1])} ({chosen[0]})" if len(entries) > 1 else ""
+        if len(entries) == 1 and not typical:
+            typical_text = f"{number(entries[0][1])} ({entries[0][0]})"
+        source = SOURCES.get(name, EXTRACTED)
+        lines.append(f"| {spec['about']} | {limit_text(spec)} | {typical_text} | {worst_text} | {source} | "
+                     f"{'yes' if spec.get('stretch') else ''} |")
+    return "\n".join(lines)
+
+
+def read_columns(path, columns=2):
+    rows = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if words:
+            rows.append([float(word) for word in words[:columns]])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no data")
+    return numpy.array(rows)
+
+
+def plot_transimpedance(model_run, target):
+    curves = json.loads((model_run / "model.json").read_text())["curves"]
+    transistors = read_columns(model_run / "ac_tz.txt")
+    figure, axis = pyplot.subplots(figsize=(5, 3.2))
+    axis.semilogx(transistors[:, 0], 20 * numpy.log10(transistors[:, 1]), label="transistors, extracted core")
+    axis.semilogx(curves["frequency_hz"], 20 * numpy.log10(curves["tz_ohm"]), "--", label="model")
+    axis.axhline(66, color="grey", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("transimpedance (dBohm)")
+    axis.set_ylim(40, 80)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def plot_noise(noise_run, model_run, target):
+    curves = json.loads((model_run / "model.json").read_text())["curves"]
+    transistors = read_columns(noise_run / "noise_density.txt")
+    figure, axis = pyplot.subplots(figsize=(5, 3.2))
+    axis.loglog(transistors[:, 0], transistors[:, 1] * 1e12, label="transistors, extracted core")
+    axis.loglog(curves["frequency_hz"], curves["noise_density_pa"], "--", label="model")
+    axis.set_xlim(1e4, 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (pA/rtHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def plot_eye(run_folder, title, target):
+    time, value = eye.read_waveform(run_folder / "eye_wave.txt")
+    inside = (time >= stimulus.EYE_WINDOW[0]) & (time <= stimulus.EYE_WINDOW[1])
+    folded = (time[inside] - stimulus.EYE_START) % (2 * prbs.UNIT_INTERVAL)
+    figure, axis = pyplot.subplots(figsize=(4, 3))
+    order = numpy.argsort(time[inside])
+    breaks = numpy.nonzero(numpy.diff(folded[order]) < 0)[0] + 1
+    for piece_time, piece_value in zip(numpy.split(folded[order], breaks),
+                                       numpy.split(value[inside][order], breaks)):
+        axis.plot(piece_time * 1e9, piece_value * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("outp - outn (mV)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def model_table(model):
+    figures = model["figures"]
+    rows = [
+        ("transimpedance at 20 MHz", f"{figures['tz_dbohm']:.2f} dBohm",
+         f"{figures['transistor_tz_dbohm']:.2f} dBohm", f"{figures['tz_signed_error_pct']:+.1f} %"),
+        ("-3 dB bandwidth", f"{figures['bw_mhz']:.0f} MHz", f"{figures['transistor_bw_mhz']:.0f} MHz",
+         f"{figures['bw_signed_error_pct']:+.1f} %"),
+        ("input resistance at 20 MHz", f"{figures['rin_ohm']:.1f} ohm", f"{figures['transistor_rin_ohm']:.1f} ohm",
+         f"{100 * (figures['rin_ohm'] / figures['transistor_rin_ohm'] - 1):+.1f} %"),
+    ]
+    lines = ["| figure at tt | model | transistors | difference |", "|---|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
+    return "\n".join(lines)
+
+
+def model_only_table(model):
+    figures = model["figures"]
+    rows = [
+        ("booster gain at dc, M2 in triode (the paper's equation (6) with M2 saturated)",
+         f"{figures['booster_gain']:.1f} ({figures['booster_gain_paper']:.1f})"),
+        ("booster pole", f"{figures['booster_pole_mhz']:.2f} MHz"),
+        ("zero of the active inductor, 1 / (2 pi R_G C_gs6)", f"{figures['output_zero_mhz']:.0f} MHz"),
+        ("input-referred noise to 180 MHz", f"{figures['noise_na']:.0f} nA rms"),
+        ("input noise density at 20 MHz", f"{figures['noise_density_pa']:.1f} pA/rtHz"),
+        ("offset before trim, mean and sigma", f"{figures['untrimmed_mean_mv']:.2f} mV, {figures['untrimmed_sigma_mv']:.1f} mV"),
+        ("offset after trim, mean and sigma", f"{figures['trimmed_mean_mv']:.2f} mV, {figures['trimmed_sigma_mv']:.2f} mV"),
+        ("comparator offset sigma, input pair", f"{figures['comparator_sigma_mv']:.2f} mV"),
+        ("share of parts within 6 mV after trim", f"{figures['trim_yield_pct']:.4g} %"),
+        ("input for a 1e-12 bit error ratio", f"{figures['sensitivity_uapp']:.2f} uA pp"),
+        ("longest run of identical bits at 10 uA pp, 1e-12", f"{figures['longest_run_bits']:.0f} bits "
+         f"({figures['average_ns']:.0f} ns average)"),
+        ("output swing at 10 uA pp", f"{figures['swing_10ua_mv']:.1f} mV pp"),
+        ("output swing at 500 uA pp", f"{figures['swing_500ua_mv']:.0f} mV pp"),
+        ("`out` above `in` at a 500 uA peak, clamp included", f"{figures['headroom_500ua_mv']:.0f} mV"),
+    ]
+    lines = ["| model figure at tt | value |", "|---|---|"]
+    lines += [f"| {a} | {b} |" for a, b in rows]
+    return "\n".join(lines)
+
+
+def eye_swing(run, corner, current):
+    text = (run / "spec" / "eye" / f"{corner}_ipp_{current}" / "run.log").read_text()
+    for line in text.splitlines():
+        if line.startswith("swing_mv = "):
+            return float(line.split("=")[1])
+    raise ValueError(f"no swing in the {corner} eye run at {current}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/receiver"))
+    parser.add_argument("--core-run", type=pathlib.Path, default=pathlib.Path("build/signoff/rgc"))
+    parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
+    arguments = parser.parse_args()
+
+    try:
+        run = arguments.run
+        report = json.loads((run / "report.json").read_text())
+        core_report = json.loads((arguments.core_run / "report.json").read_text())
+        values = read_values(run)
+        specs = limits()
+        model = json.loads((run / "spec" / "model" / "tt" / "model.json").read_text())
+        figures = ROOT / "doc" / "figures"
+        plot_transimpedance(run / "spec" / "model" / "tt", figures / "transimpedance.png")
+        plot_noise(run / "spec" / "noise" / "tt", run / "spec" / "model" / "tt", figures / "noise_density.png")
+        plot_eye(run / "spec" / "eye" / "tt_ipp_1e-05", "10 uA pp, tt", figures / "eye_10ua.png")
+        plot_eye(run / "spec" / "eye" / "tt_ipp_0.0005", "500 uA pp, tt", figures / "eye_500ua.png")
+        swing_500 = eye_swing(run, "tt", "0.0005")
+        swing_10 = eye_swing(run, "tt", "1e-05")
+        text = render(arguments.name, report, core_report, values, specs, model, swing_10, swing_500)
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        sys.exit(f"datasheet: {error}")
+    arguments.out.write_text(text)
+
+
+def render(name, report, core_report, values, specs, model, swing_10, swing_500):
+    area = values["core_area"][0][1]
+    time_us = max(entry[1] for entry in values["calibration_time"])
+    pins = "\n".join(f"| `{a}` | {b} | {c} |" for a, b, c in PINS)
+    logic_pins = "\n".join(f"| `{a}` | {b} | {c} |" for a, b, c in LOGIC_PINS)
+    figures = model["figures"]
+    return f"""<!-- generated by tools/datasheet.py (make datasheet) from {name}; do not edit -->
+# lilac-lumen datasheet
+
+lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130. A regulated-cascode
+input with a cascoded-inverter booster and an NMOS active-inductor load turns the current
+of a 500 fF photodiode into a voltage, a resistor-loaded post-amplifier compares it with
+its own 200 ns average, and source followers drive 100 fF per side. A 6-bit trim DAC set by
+a successive-approximation search at start-up cancels the output offset.
+
+Every figure here comes from {name}. The last lines of that run were
+`{report['verdict']}` for `signoff/receiver.toml` and `{core_report['verdict']}` for
+`signoff/rgc.toml`. Each figure is marked by where it comes from: the extracted core
+(the RGC core from its layout, extracted by Magic with capacitance only, the other blocks
+as schematics with estimated wire loads), the schematic, the model, or the logic's own
+tools.
+
+## Pins
+
+| pin | kind | use |
+|---|---|---|
+{pins}
+
+The calibration logic sits beside the receiver and is clocked by the host:
+
+| pin | direction | use |
+|---|---|---|
+{logic_pins}
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.71 to 1.89 V |
+| temperature | -40 to 105 C |
+| bias reference | 10 uA into `iref` |
+| photodiode | 500 fF, 50 ohm in series |
+| load | 100 fF per output side, plus the comparator |
+| calibration clock | 25 MHz |
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and
+ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at
+the fast one. Mismatch rows use fixed seeds at tt.
+
+## Performance
+
+{performance_table(values, specs)}
+
+The calibration takes {time_us:.2f} us from reset release to the held code, and the drawn
+core is {area:.0f} um2.
+
+## Model
+
+The model (`model/`) takes its parameters from block runs at the corner (operating points,
+small-signal parameters and capacitances of the schematic core under its own name, wiring
+capacitance from the extracted core, and the drain noise of each device alone at its own
+bias) and is set against the transistors' own ac run in the same bench.
+
+{model_table(model)}
+
+{model_only_table(model)}
+
+The eye bench at tt swings {swing_10:.1f} mV pp at 10 uA and {swing_500:.0f} mV pp at
+500 uA, overshoot included, against the model's {figures['swing_10ua_mv']:.1f} and
+{figures['swing_500ua_mv']:.0f} mV of settled levels. At 500 uA the post-amplifier pair is
+driven well past its linear range, so the swing is set by its tail current.
+
+## Curves
+
+![transimpedance against frequency, tt](figures/transimpedance.png)
+![input noise density, tt](figures/noise_density.png)
+
+![eye at 10 uA pp, tt](figures/eye_10ua.png)
+![eye at 500 uA pp, tt](figures/eye_500ua.png)
+
+![input resistance against width](figures/rin_sweep.png)
+
+The input resistance against booster width is in `doc/rin_sweep.md` (make rin-sweep), the
+crossed corners in `doc/crossed_corners.md` (make crossed) and the trim yield over 100
+mismatch samples in `doc/trim_yield.md` (make trim-yield).
+
+![RGC core layout](figures/rgc_layout.png)
+"""
+
+
+if __name__ == "__main__":
+    main()

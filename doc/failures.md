@@ -52,3 +52,19 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Booster fault could not be drawn at a tenth of Cc.** The planted fault drew Cc at 1.4 um square, but the kit's MIM generator draws no plate under 2 um, so the layout came out at 4 um square and LVS failed on the area. Fix: the fault draws Cc at 4 um square (a dropped leading digit of 14) in both the schematic and the layout script, and moves the straps onto the smaller plates (24.6 deg at ff_cold on the fault copy, loop bench).
 
+
+## Model
+
+**The model's decks ran without the sign-off start-up file.** The first comparison ran the model's decks by hand, so ngspice did not read the `.spiceinit` that signoff points it at (`set ngbehavior=hsa` among others). Without it the multi-finger devices of the schematic core picked model bins by their total width, the schematic's sink mirror ran 5% above its extracted copy, and the core's gain at `out` differed by 18% between schematic and extraction. The model then missed the transistors by 15% in transimpedance. Fix: the model runs only as a command bench, whose ngspice runs inherit `SPICE_USERINIT_DIR` from signoff. With the same start-up file the schematic and the extracted core agree within 0.4% at the operating point. A change of the schematic to one device per finger, made to chase the difference, was taken back.
+
+**Bridging capacitors left out of the booster node.** With C_gs5, C_gd5 and the clamp's C_gs counted to ground, the model read the bandwidth 8% high and the input resistance at 20 MHz 20% low. At 20 MHz `out` swings about 23 times `in`, and C_gd5 plus the clamp's C_gs feed that swing back into the booster output against M1's current. Fix: the core is a nodal model of five nodes (photodiode, `in`, booster output, `out`, gate of M6) with every bridging capacitor in place (model bench at tt: bandwidth within 5%, input resistance within 3%).
+
+**Noise from 4kT (2/3) gm.** The first noise model took the long-channel factor of 2/3 for every device and read 132 nA against 175 nA from .noise. The PDK's models give drain noise of 1.4 to 2.2 times 4kT gm for these short lvt devices, and the followers have a flicker corner near 30 MHz. Fix: the model bench measures each device's drain noise alone at its own operating point (a .noise through a noiseless 1 ohm sense resistor at 100 kHz and 100 MHz) and the model uses those densities (172 nA against 175 nA at tt).
+
+**PMOS biased backwards in the device noise deck.** BSIM4 reports a PMOS's terminal voltages with the signs of an NMOS, so the bleed and the vcp diode were biased off and showed almost no noise. Fix: the deck flips the signs for pfet models.
+
+**The vcp stack's noise counted as a mirror.** Carrying every device of the vcp stack to the booster by the current ratio gave 69 nA against about 37 nA from .noise, because the triode device at the top of the stack only turns its noise into a voltage across its own on-resistance. Fix: the leg's noise sees the whole stack, the diode's its own 1/gm and the top device's its own resistance (46 nA).
+
+## Logic
+
+**The residual after the trim is a whole step, not half.** The plan placed the half-unit sink so that the residual would be within half a step. The self-checking bench showed that a correct search ends on the last code that still reads 1, so the trimmed output lies anywhere from the comparator's trip point up to one step above it, and the fixed half unit only moves every code boundary by a quarter step. With a half-step bound the real logic gave 214 misses. Nothing is mended, because the offset after trim is within its limit with room (0.66 mV at ss_cold, worst mismatch sample 2.1 mV). The budget becomes one step plus three sigma of the comparator, about 4 mV against 6 mV. The bench checks the residual against that bound, and the model's trimmed offset is uniform over one step.
