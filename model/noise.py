@@ -4,7 +4,8 @@ Each source is a current whose density is carried to the differential output thr
 the same small-signal chain as the signal, and the total is divided by the mid-band
 transimpedance. A transistor's drain noise (thermal and flicker) comes from a run of
 that device alone at its own operating point; resistors give 4kT/R. The filtered
-sink and bleed gates are left out.
+sink and bleed gates are left out. The paper's equation (18) is not used, because as
+printed its terms do not share a unit (1/(gm1 + gm2) beside conductances).
 """
 
 import math

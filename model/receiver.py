@@ -96,20 +96,14 @@ class Receiver:
         return abs(self.transimpedance(MIDBAND_HZ))
 
     def bandwidth_hz(self):
-        """Upper -3 dB frequency against the mid-band figure, as the ac bench reads it."""
+        """Upper -3 dB frequency against the mid-band figure, the last fall as the ac bench reads it."""
         target = self.midband_ohm() / math.sqrt(2)
         grid = numpy.logspace(math.log10(MIDBAND_HZ), 10.5, 600)
         magnitude = numpy.abs(self.transimpedance(grid))
-        below = numpy.nonzero(magnitude < target)[0]
-        if len(below) == 0:
-            raise ValueError("no -3 dB point below 30 GHz")
-        last = below[-1]
-        # last crossing from above, as meas ... fall=last
         crossings = [i for i in range(1, len(grid)) if magnitude[i - 1] >= target > magnitude[i]]
         if not crossings:
-            raise ValueError("the transimpedance never falls through -3 dB")
+            raise ValueError("the transimpedance never falls through -3 dB below 30 GHz")
         index = crossings[-1]
-        del last
         return optimize.brentq(
             lambda f: abs(self.transimpedance(f)) - target, grid[index - 1], grid[index]
         )

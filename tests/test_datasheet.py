@@ -46,3 +46,16 @@ def test_columns_garbled_fail(tmp_path):
     path.write_text("")
     with pytest.raises(ValueError):
         datasheet.read_columns(path)
+
+
+def test_crossed_summary_counts_binding_misses_and_stretch():
+    text = datasheet.crossed_summary(pathlib.Path(__file__).parent / "cases" / "datasheet" / "crossed.md")
+    assert "the 2 binding rows give 4 figures, of which 1 miss" in text
+    assert "input_resistance 66.9 at fs_hot" in text
+
+
+def test_trim_summary_needs_its_rows(tmp_path):
+    path = tmp_path / "trim_yield.md"
+    path.write_text("| samples | 100 |\n| yield | 100.0 % |\n")
+    with pytest.raises(ValueError):
+        datasheet.trim_summary(path)
