@@ -1,6 +1,6 @@
 # lilac-lumen
 
-lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with at least 71 dBohm of transimpedance over at least 370 MHz at every corner, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
+lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with at least 70 dBohm of transimpedance over at least 370 MHz at every corner, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
 
 The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter in lvt devices, loaded by an NMOS active inductor. The technique follows "Investigation of a cascoded inverter as the booster of a regulated cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver" (Section 3). A resistor-loaded post-amplifier compares the RGC output with its own 200 ns average, so the mean photocurrent drops out, and a pair of source followers drives the outputs. At start-up a successive-approximation search in SystemVerilog sets a 6-bit trim DAC in the post-amplifier loads, reading the output sign with a StrongARM comparator.
 
@@ -21,9 +21,9 @@ The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter
 
 ## Results
 
-Every figure below is from the `signoff run` of both configurations in one `.ci/run` of commit f497c37, at the corner named. In every bench the RGC core is its layout, extracted by Magic with capacitance only, and the other leaves are schematics with estimated wire loads and junction areas. The comparator row is the comparator's schematic alone (the receiver in that deck only sets the input common mode). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+`doc/datasheet.md` holds every figure with its corner and its source, from the `signoff run` of both configurations in one `.ci/run` of commit 37cf5c6. The table below is its summary at the worst corner. In every bench the RGC core is its layout, extracted by Magic with capacitance only, and the other leaves are schematics with estimated wire loads and junction areas. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-| row | limit | tt | worst corner | netlist | bench |
+| row | limit | tt | worst corner | from | bench |
 |---|---|---|---|---|---|
 | transimpedance at 20 MHz | at least 66 dBohm | 71.8 | 70.0 (ff_cold) | extracted core | ac |
 | -3 dB bandwidth | at least 180 MHz | 469 | 377 (ss_hot) | extracted core | ac |
@@ -34,17 +34,26 @@ Every figure below is from the `signoff run` of both configurations in one `.ci/
 | eye width, 10 uA and 500 uA | at least 0.7 UI | 0.97, 0.95 | 0.92 (ss_hot, 500 uA) | extracted core | eye |
 | offset after trim | at most 6 mV | 0.40 | 0.66 (ss_cold) | extracted core | calibration |
 | offset after trim, 10 mismatch samples | at most 6 mV | 2.12 (worst sample) | | extracted core | calibration |
-| offset before trim, reported | | 1.2; sigma 3.9 over 10 samples | 2.8 (ss_cold) | extracted core | calibration |
+| offset before trim, reported | | -1.2; sigma 7.0 over 10 samples | 2.8 (ss_cold) | extracted core | calibration |
 | calibration time, reported | | 0.78 us | | extracted core | calibration |
 | comparator offset, sigma of 30 signed samples | at most 1.5 mV | 0.83 | | schematic | comparator |
 | power, dark input | at most 4.5 mW | 1.35 | | extracted core | power |
 | bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | extracted core | system |
+| model transimpedance against the transistors | at most 10 % | 1.6 | | model | model |
+| model bandwidth against the transistors | at most 10 % | 4.8 | | model | model |
+| calibration logic bench, failures | 0 | 0 | | RTL in Icarus | logic |
+| outputs unknown after reset | 0 | 0 | | RTL in Icarus | logic |
+| routing and antenna violations | 0 | 0 | | routed logic | flow |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 29.1, 0.18 | | routed logic | flow |
+| input for a 1e-12 bit error ratio (stretch) | at most 2 uA pp | 2.83 | 2.90 (ss_hot), missed | model | model |
 | mid-band input resistance (stretch) | at most 60 ohm | 46.1 | 75.2 (ss_hot), missed | extracted core | ac |
 | core area, reported | | 2376 um2 (54 x 44 um) | | layout | |
 
-The drawn core passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS, and `signoff/rgc.toml` ends `SIGNOFF PASS`. Extraction adds 282 fF of wiring capacitance in all, of which about 46 fF sits on `in`. The model rows, the logic bench and reset test and the OpenROAD flow rows are not built yet. They stand in `signoff/pending` with their reasons, so `signoff/receiver.toml` ends `SIGNOFF OPEN`.
+Both configurations end `SIGNOFF PASS`. The drawn core passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS, and extraction adds 282 fF of wiring capacitance, of which about 46 fF sits on `in`. The two stretch rows are missed and stand in `signoff/pending` with their figures. The sensitivity follows from 172 nA rms of input noise and the 0.2 uA that the mean trim residual refers to the input (model, tt). Reaching 2 uA pp would need about 115 nA of noise.
 
-The mismatch rows come from fixed seeds, and a change in the netlist (the extracted core, say) deals every device a new draw. Over the three sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15 and 0.83 mV, so its margin to 1.5 mV is smaller than one run suggests. Note also that each trim DAC bit is one device with `m` copies, and ngspice gives all copies one mismatch draw. The MSB's error is therefore that of one device, where 32 independent units would average theirs, so the trimmed offsets of the mismatch run are somewhat pessimistic for the DAC.
+The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`). `make trim-yield` runs the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 6 mV (worst 3.73 mV), and the model's offset spread before the trim (9.9 mV) sits beside the samples' 10.0 mV (`doc/trim_yield.md`).
+
+The mismatch rows come from fixed seeds, and a change in the netlist deals every device a new draw. Over the three sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15 and 0.83 mV, so its margin to 1.5 mV is smaller than one run suggests. Note also that each trim DAC bit is one device with `m` copies, and ngspice gives all copies one mismatch draw. The MSB's error is therefore that of one device, where 32 independent units would average theirs, so the trimmed offsets of the mismatch run are somewhat pessimistic for the DAC.
 
 At the crossed corners of `make crossed` (`doc/crossed_corners.md`) every row with a limit is met. The closest is noise, 192 nA at sf_hot. At the 500 uA peak M5 leaves saturation by 25 mV at ss_hot and 14 mV at fs_hot (`make op`, schematic), yet the 500 uA eye at ss_hot still opens 77 % (eye bench).
 
@@ -70,6 +79,12 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `make gain-mismatch` | the ac bench over 10 fixed-seed mismatch samples at tt |
 | `make crossed` | the short benches at the crossed corners of `crossed/receiver.toml`, then writes `doc/crossed_corners.md` |
 | `make figures` | redraws `doc/figures/rgc_layout.png` from the layout with KLayout (`$PYTHON_EXE` must have the klayout module) |
+| `make model` | the model bench at one corner (`CORNER=tt` by default), with the transistors' ac run beside it |
+| `make rin-sweep` | input resistance against the width of the booster and of M5, transistors and model, into `doc/rin_sweep.md` |
+| `make trim-yield` | the calibration bench over 100 fixed-seed mismatch samples at tt with the model beside it, into `doc/trim_yield.md` (about 12 minutes on three cores) |
+| `make logic` | the calibration logic's search bench and reset test in Icarus |
+| `make flow` | the calibration logic through the stock OpenROAD flow on sky130hd (about 3 minutes) |
+| `make datasheet RUN="..."` | rewrites `doc/datasheet.md` and its plots from the last `make signoff`, naming that run |
 
 ## Repository
 
@@ -79,7 +94,9 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `cells/receiver.spice` | the receiver: `receiver_open` wires the leaves together with estimated wire loads and leaves the booster loop open between `boost` and `gate5`, and `receiver` joins them |
 | `layout/rgc.tcl` | the RGC core drawn in Magic with the PDK's device generators |
 | `rtl/calibration.sv` | the start-up trim logic |
-| `benches/` | ngspice decks and their measurement scripts; `benches/include/` holds the parts they share |
+| `flow/` | the OpenROAD flow configuration, constraints and the script that runs and checks it |
+| `model/` | the Python model: block runs (`blocks.py`), the RGC (`rgc.py`), the chain (`receiver.py`), noise, offset, compression and the link, and the `model` and `rin_sweep` command benches |
+| `benches/` | ngspice decks and their measurement scripts; `benches/include/` holds the parts they share, and `benches/logic/` the Icarus benches of the calibration logic |
 | `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, noise contributors |
 | `tools/stimulus.py` | writes the photodiode PRBS-7 sources into `build/stim/` |
 | `signoff/` | the sign-off configurations (`receiver` for the whole front end, `rgc` for the drawn core), the locked limits and the pending list |
@@ -87,7 +104,9 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |
 | `doc/design_review.rst` | the design review table |
 | `doc/failures.md` | design failures met on the way, with cause and fix |
+| `doc/datasheet.md` | the datasheet, written by `tools/datasheet.py` with its plots in `doc/figures/` |
 | `doc/crossed_corners.md` | the figures at the crossed corners, written by `tools/crossed_table.py` |
-| `doc/figures/` | the layout picture, drawn by `tools/layout_png.py` |
+| `doc/rin_sweep.md`, `doc/trim_yield.md` | the width sweep and the trim yield, written by `tools/rin_sweep_report.py` and `tools/trim_yield.py` |
+| `doc/figures/` | the layout picture (`tools/layout_png.py`) and the datasheet's plots |
 
-The tools used are those on the machine: ngspice 45 with d_cosim, xschem, Magic, Icarus Verilog, KLayout (for the picture only) and the SKY130 PDK under `$PDK_ROOT`. Python code uses numpy, and the tests pytest.
+The tools used are those on the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and the SKY130 PDK under `$PDK_ROOT`. Python code uses numpy, scipy and matplotlib, and the tests pytest.
