@@ -21,7 +21,7 @@ The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner and its source, from the `signoff run` of both configurations in one `.ci/run` of commit 37cf5c6. The table below is its summary at the worst corner. In every bench the RGC core is its layout, extracted by Magic with capacitance only, and the other leaves are schematics with estimated wire loads and junction areas. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+`doc/datasheet.md` holds every figure with its corner and its source, from the `signoff run` of both configurations in one `.ci/run` of commit 9d55754. The table below is its summary at the worst corner. In every bench the RGC core is its layout, extracted by Magic with capacitance only, and the other leaves are schematics with estimated wire loads and junction areas. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | worst corner | from | bench |
 |---|---|---|---|---|---|
