@@ -241,3 +241,32 @@ def test_schematic_core_rename_and_widen(tmp_path):
     assert " W=54 " in text
     with pytest.raises(blocks.BlockRunError):
         blocks.schematic_core(source, target, {"xm9": 2.0})
+
+
+def noisy_chain():
+    chain_with_noise = chain(300e6)
+    chain_with_noise.noise = {name: (1e-24, 0.0) for name in blocks.NOISE_DEVICES}
+    chain_with_noise.noise["pair"] = (4e-24, 1e-17)
+    return chain_with_noise
+
+
+# post-amplifier: two sides of (pair + 4kT/R_L) into 3 kohm, buffer gain 1, 1 kHz
+def test_noise_of_the_postamp():
+    densities = noise.output_density(noisy_chain(), 1e3, 27)
+    four_kt = 4 * noise.BOLTZMANN * noise.kelvin(27)
+    per_side = 4e-24 + 1e-17 / 1e3 + four_kt / 3e3
+    assert densities["post-amplifier"] == pytest.approx(2 * per_side * 3e3 ** 2, rel=1e-3)
+
+
+# R_avg well below the averaging corner: 4kT R_avg on the reference, times (gm R)^2 = 9
+def test_noise_of_the_average_below_its_corner():
+    densities = noise.output_density(noisy_chain(), 1e3, 27)
+    four_kt = 4 * noise.BOLTZMANN * noise.kelvin(27)
+    assert densities["R_avg"] == pytest.approx(four_kt * 40e3 * 9, rel=2e-3)
+
+
+def test_noise_input_reference():
+    receiver_chain = noisy_chain()
+    total = sum(noise.output_density(receiver_chain, 20e6, 27).values())
+    assert noise.input_density(receiver_chain, 27) == pytest.approx(
+        math.sqrt(total) / abs(receiver_chain.transimpedance(20e6)))
