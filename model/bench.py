@@ -6,7 +6,6 @@ with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set.
 
 import json
 import math
-import os
 import pathlib
 import sys
 
@@ -19,13 +18,6 @@ OFFSET_LIMIT = 6e-3
 RUN_CURRENT = 10e-6
 PEAK_CURRENT = 500e-6
 TRANSISTOR_FIGURES = ("tz_dbohm", "bw_mhz", "rin_ohm", "trim_step_mv")
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise blocks.BlockRunError(f"{name} is not set")
-    return value
 
 
 def transistor_ac(header, netlist, folder):
@@ -82,10 +74,10 @@ def offsets(figures, chain, step):
 
 
 def main():
-    folder = pathlib.Path(environment("SIGNOFF_DIR")).resolve()
-    header = pathlib.Path(environment("SIGNOFF_HEADER")).resolve()
-    netlist = pathlib.Path(environment("SIGNOFF_NETLIST")).resolve()
-    temperature = float(environment("SIGNOFF_TEMP"))
+    folder = pathlib.Path(blocks.environment("SIGNOFF_DIR")).resolve()
+    header = pathlib.Path(blocks.environment("SIGNOFF_HEADER")).resolve()
+    netlist = pathlib.Path(blocks.environment("SIGNOFF_NETLIST")).resolve()
+    temperature = float(blocks.environment("SIGNOFF_TEMP"))
     folder.mkdir(parents=True, exist_ok=True)
 
     # block runs

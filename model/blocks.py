@@ -1,6 +1,7 @@
 """Block runs that give the model its parameters, and the reading of their output."""
 
 import dataclasses
+import os
 import pathlib
 import re
 import subprocess
@@ -72,6 +73,14 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_.]*) = (\S+)\s*$")
 
 class BlockRunError(RuntimeError):
     pass
+
+
+def environment(name):
+    """A variable that signoff sets for a command bench; a missing one fails the run."""
+    value = os.environ.get(name)
+    if not value:
+        raise BlockRunError(f"{name} is not set")
+    return value
 
 
 def probe(path, model, parameter):

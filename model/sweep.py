@@ -6,7 +6,6 @@ point at 20 MHz in the same deck gives the transistors' own input resistance.
 """
 
 import json
-import os
 import pathlib
 import sys
 
@@ -27,9 +26,9 @@ echo "transistor_rin = $&value"
 
 
 def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    folder = pathlib.Path(blocks.environment("SIGNOFF_DIR")).resolve()
+    header = pathlib.Path(blocks.environment("SIGNOFF_HEADER")).resolve()
+    netlist = pathlib.Path(blocks.environment("SIGNOFF_NETLIST")).resolve()
     loads = blocks.wire_loads(blocks.ROOT / "cells/receiver.spice")
     wiring = blocks.core_wiring(netlist)
     expected = list(blocks.probes()) + ["transistor_rin"]

@@ -38,14 +38,15 @@ def test_table_fails_on_a_missing_row():
         datasheet.performance_table({}, {"noise": MAXIMUM})
 
 
-def test_columns_garbled_fail(tmp_path):
+# the curves are read by the eye measurement's two-column wrdata reader
+def test_curves_garbled_fail(tmp_path):
     path = tmp_path / "curve.txt"
     path.write_text("1e6 70.0\n2e6 abc\n")
     with pytest.raises(ValueError):
-        datasheet.read_columns(path)
+        datasheet.eye.read_waveform(path)
     path.write_text("")
     with pytest.raises(ValueError):
-        datasheet.read_columns(path)
+        datasheet.eye.read_waveform(path)
 
 
 def test_crossed_summary_counts_binding_misses_and_stretch():

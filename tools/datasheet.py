@@ -113,22 +113,11 @@ def performance_table(values, specs):
     return "\n".join(lines)
 
 
-def read_columns(path, columns=2):
-    rows = []
-    for line in pathlib.Path(path).read_text().splitlines():
-        words = line.split()
-        if words:
-            rows.append([float(word) for word in words[:columns]])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no data")
-    return numpy.array(rows)
-
-
 def plot_transimpedance(model_run, target):
     curves = json.loads((model_run / "model.json").read_text())["curves"]
-    transistors = read_columns(model_run / "ac_tz.txt")
+    frequency, transimpedance = eye.read_waveform(model_run / "ac_tz.txt")
     figure, axis = pyplot.subplots(figsize=(5, 3.2))
-    axis.semilogx(transistors[:, 0], 20 * numpy.log10(transistors[:, 1]), label="transistors, extracted core")
+    axis.semilogx(frequency, 20 * numpy.log10(transimpedance), label="transistors, extracted core")
     axis.semilogx(curves["frequency_hz"], 20 * numpy.log10(curves["tz_ohm"]), "--", label="model")
     axis.axhline(66, color="grey", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
@@ -142,9 +131,9 @@ def plot_transimpedance(model_run, target):
 
 def plot_noise(noise_run, model_run, target):
     curves = json.loads((model_run / "model.json").read_text())["curves"]
-    transistors = read_columns(noise_run / "noise_density.txt")
+    frequency, density = eye.read_waveform(noise_run / "noise_density.txt")
     figure, axis = pyplot.subplots(figsize=(5, 3.2))
-    axis.loglog(transistors[:, 0], transistors[:, 1] * 1e12, label="transistors, extracted core")
+    axis.loglog(frequency, density * 1e12, label="transistors, extracted core")
     axis.loglog(curves["frequency_hz"], curves["noise_density_pa"], "--", label="model")
     axis.set_xlim(1e4, 1e9)
     axis.set_xlabel("frequency (Hz)")
