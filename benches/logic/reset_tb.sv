@@ -6,7 +6,7 @@ module reset_tb;
     localparam real PERIOD_NS     = 40.0;
     localparam int  SETTLE_CYCLES = 8;
     localparam int  STEPS         = 6;
-    localparam int  RUN_CYCLES    = 40;
+    localparam int  RUN_CYCLES    = 48;
     localparam int  CYCLE_LIMIT   = 20000;
 
     localparam logic [5:0] RESET_CODE = 6'b100000;
@@ -18,6 +18,9 @@ module reset_tb;
         COMPARE_FIRST,
         TRIAL_MID,
         COMPARE_MID,
+        COMPARE_FIRST_END,
+        TRIAL_SWAPPED,
+        COMPARE_SWAPPED,
         COMPARE_LAST,
         HOLDING
     } target_t;
@@ -32,13 +35,15 @@ module reset_tb;
     logic       rst_n = 1'b1;
     logic       decision;
     logic [5:0] code;
+    logic       half;
+    logic       swap;
     logic       compare;
     logic       settle;
     logic       done;
 
     bit         armed = 0;
     int         since_release = 0;
-    logic [3:0] seen = '0;
+    logic [5:0] seen = '0;
     real        edge_at = 0.0;
 
     calibration dut (
@@ -46,6 +51,8 @@ module reset_tb;
         .rst_n   (rst_n),
         .decision(decision),
         .code    (code),
+        .half    (half),
+        .swap    (swap),
         .compare (compare),
         .settle  (settle),
         .done    (done)
@@ -53,6 +60,8 @@ module reset_tb;
 
     frontend_model #(.SEED(3)) model (
         .code    (code),
+        .half    (half),
+        .swap    (swap),
         .compare (compare),
         .decision(decision)
     );
@@ -62,10 +71,12 @@ module reset_tb;
     logic       cold_rst_n = 1'bx;
     logic       cold_decision;
     logic [5:0] cold_code;
+    logic       cold_half;
+    logic       cold_swap;
     logic       cold_compare;
     logic       cold_settle;
     logic       cold_done;
-    logic [3:0] cold_seen = '0;
+    logic [5:0] cold_seen = '0;
     bit         cold_finished = 0;
 
     calibration cold (
@@ -73,6 +84,8 @@ module reset_tb;
         .rst_n   (cold_rst_n),
         .decision(cold_decision),
         .code    (cold_code),
+        .half    (cold_half),
+        .swap    (cold_swap),
         .compare (cold_compare),
         .settle  (cold_settle),
         .done    (cold_done)
@@ -80,6 +93,8 @@ module reset_tb;
 
     frontend_model #(.SEED(5)) cold_model (
         .code    (cold_code),
+        .half    (cold_half),
+        .swap    (cold_swap),
         .compare (cold_compare),
         .decision(cold_decision)
     );
@@ -95,18 +110,18 @@ module reset_tb;
         end
     end
 
-    task automatic check(input string where, input logic [5:0] code_now, input logic compare_now,
-                         input logic settle_now, input logic done_now, input bit at_reset,
-                         inout logic [3:0] seen_now);
-        string names[3];
-        logic  values[3];
-        logic  expected[3];
+    task automatic check(input string where, input logic [5:0] code_now, input logic half_now,
+                         input logic swap_now, input logic compare_now, input logic settle_now,
+                         input logic done_now, input bit at_reset, inout logic [5:0] seen_now);
+        string names[5];
+        logic  values[5];
+        logic  expected[5];
 
-        names    = '{"compare", "settle", "done"};
-        values   = '{compare_now, settle_now, done_now};
-        expected = '{1'b0, 1'b1, 1'b0};
+        names    = '{"half", "swap", "compare", "settle", "done"};
+        values   = '{half_now, swap_now, compare_now, settle_now, done_now};
+        expected = '{1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
 
-        for (int index = 0; index < 3; index++) begin
+        for (int index = 0; index < 5; index++) begin
             if ($isunknown(values[index])) begin
                 if (!seen_now[index]) begin
                     unknowns++;
@@ -120,11 +135,11 @@ module reset_tb;
         end
 
         if ($isunknown(code_now)) begin
-            if (!seen_now[3]) begin
+            if (!seen_now[5]) begin
                 unknowns++;
                 $display("unknown: code is %b %s", code_now, where);
             end
-            seen_now[3] = 1'b1;
+            seen_now[5] = 1'b1;
         end else if (at_reset && code_now !== RESET_CODE) begin
             wrong++;
             $display("miss: code is %b %s", code_now, where);
@@ -132,7 +147,7 @@ module reset_tb;
     endtask
 
     task automatic check_main(input string where, input bit at_reset);
-        check(where, code, compare, settle, done, at_reset, seen);
+        check(where, code, half, swap, compare, settle, done, at_reset, seen);
     endtask
 
     // every clock edge of the main instance once it has been reset
@@ -188,14 +203,17 @@ module reset_tb;
             if (done === 1'b1)
                 done_edges++;
             case (target)
-                SETTLING_FIRST: reached = edges == 1;
-                SETTLING_LAST:  reached = edges == SETTLE_CYCLES - 1;
-                TRIAL_FIRST:    reached = settle === 1'b0;
-                COMPARE_FIRST:  reached = compare === 1'b1;
-                TRIAL_MID:      reached = pulses == 3 && compare === 1'b0;
-                COMPARE_MID:    reached = pulses == 4 && compare === 1'b1;
-                COMPARE_LAST:   reached = pulses == STEPS && compare === 1'b1;
-                HOLDING:        reached = done_edges == 3;
+                SETTLING_FIRST:    reached = edges == 1;
+                SETTLING_LAST:     reached = edges == SETTLE_CYCLES - 1;
+                TRIAL_FIRST:       reached = settle === 1'b0;
+                COMPARE_FIRST:     reached = compare === 1'b1;
+                TRIAL_MID:         reached = pulses == 3 && compare === 1'b0;
+                COMPARE_MID:       reached = pulses == 4 && compare === 1'b1;
+                COMPARE_FIRST_END: reached = pulses == STEPS && compare === 1'b1;
+                TRIAL_SWAPPED:     reached = pulses == STEPS && compare === 1'b0;
+                COMPARE_SWAPPED:   reached = pulses == STEPS + 3 && compare === 1'b1;
+                COMPARE_LAST:      reached = pulses == 2 * STEPS && compare === 1'b1;
+                HOLDING:           reached = done_edges == 3;
             endcase
             last_compare = compare;
         end
@@ -275,7 +293,8 @@ module reset_tb;
 
     // cold instance
     task automatic check_cold(input string where, input bit at_reset);
-        check(where, cold_code, cold_compare, cold_settle, cold_done, at_reset, cold_seen);
+        check(where, cold_code, cold_half, cold_swap, cold_compare, cold_settle, cold_done, at_reset,
+              cold_seen);
     endtask
 
     initial begin
