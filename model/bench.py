@@ -99,10 +99,18 @@ def main():
     tz_error = 100 * (10 ** ((tz_dbohm - transistors["tz_dbohm"]) / 20) - 1)
     bw_error = 100 * (bw_mhz / transistors["bw_mhz"] - 1)
 
-    # noise, offset and the link
+    # noise at 180 MHz and at the decision
     noise_total, contributions = noise.integrated(chain, temperature)
+    sigma_d, decision_contributions = noise.integrated(chain, temperature, noise.DECISION_STOP_HZ)
+
+    # trim residual of one part, at the output and referred to the input
     trim = offsets(figures, chain, transistors["trim_step_mv"] * 1e-3)
-    residual = trim.trimmed_mean() / transimpedance
+    residual = trim.residual_bound()
+    residual_input = residual / transimpedance
+    mean_input = trim.trimmed_mean() / transimpedance
+
+    # the link
+    eye = link.eye_factor(chain.transimpedance)
     swing = large_signal(figures, chain, temperature)
     time_constant = chain.postamp.r_avg * chain.postamp.c_avg
 
@@ -121,15 +129,20 @@ def main():
         "booster_pole_mhz": chain.rgc.booster_pole_hz() / 1e6,
         "output_zero_mhz": chain.rgc.output_zero_hz() / 1e6,
         "noise_na": noise_total * 1e9,
+        "sigma_d_na": sigma_d * 1e9,
         "noise_density_pa": noise.input_density(chain, temperature) * 1e12,
         "untrimmed_mean_mv": trim.untrimmed_mean() * 1e3,
         "untrimmed_sigma_mv": trim.untrimmed_sigma() * 1e3,
         "trimmed_mean_mv": trim.trimmed_mean() * 1e3,
         "trimmed_sigma_mv": trim.trimmed_sigma() * 1e3,
+        "residual_3sigma_mv": residual * 1e3,
+        "residual_ua": residual_input * 1e6,
         "comparator_sigma_mv": trim.sigma_comparator * 1e3,
         "trim_yield_pct": 100 * trim.trim_yield(OFFSET_LIMIT),
-        "sensitivity_uapp": link.sensitivity(noise_total, residual, BIT_ERROR_RATIO) * 1e6,
-        "longest_run_bits": link.longest_run(RUN_CURRENT, noise_total, residual, time_constant,
+        "eye_factor": eye,
+        "sensitivity_uapp": link.sensitivity(sigma_d, residual_input, BIT_ERROR_RATIO, eye) * 1e6,
+        "sensitivity_mean_uapp": link.sensitivity(sigma_d, mean_input, BIT_ERROR_RATIO, eye) * 1e6,
+        "longest_run_bits": link.longest_run(RUN_CURRENT, sigma_d, residual_input, time_constant,
                                              BIT_ERROR_RATIO),
         "average_ns": time_constant * 1e9,
         "swing_10ua_mv": swing.output_swing(RUN_CURRENT) * 1e3,
@@ -146,6 +159,7 @@ def main():
         "tz_ohm": numpy.abs(chain.transimpedance(frequency)).tolist(),
         "noise_density_pa": [noise.input_density(chain, temperature, f) * 1e12 for f in frequency],
         "noise_contributions_na": {name: value * 1e9 for name, value in contributions.items()},
+        "decision_contributions_na": {name: value * 1e9 for name, value in decision_contributions.items()},
     }
     (folder / "model.json").write_text(json.dumps({"figures": results, "curves": curves}, indent=1))
 

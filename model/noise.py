@@ -18,6 +18,8 @@ from model.receiver import MIDBAND_HZ
 BOLTZMANN = 1.380649e-23
 START_HZ = 10e3
 STOP_HZ = 180e6
+DECISION_STOP_HZ = 3e9
+POINTS_PER_DECADE = 100
 
 
 def kelvin(celsius):
@@ -88,9 +90,17 @@ def output_density(receiver, frequency, temperature):
     return densities
 
 
-def integrated(receiver, temperature, points=400):
-    """Input-referred rms noise (A) of each source and of all, from START_HZ to STOP_HZ."""
-    grid = numpy.logspace(math.log10(START_HZ), math.log10(STOP_HZ), points)
+def integrated(receiver, temperature, stop_hz=STOP_HZ, per_decade=POINTS_PER_DECADE):
+    """Input-referred rms noise (A) of each source and of all, from START_HZ to stop_hz.
+
+    The output noise is divided by the mid-band transimpedance whatever the stop frequency.
+    """
+    if not stop_hz > START_HZ:
+        raise ValueError(f"noise stop frequency {stop_hz:g} Hz is not above {START_HZ:g} Hz")
+    # the post-amplifier and buffer keep the density up past the band edge, so the grid
+    # stays dense per decade all the way to the stop frequency
+    decades = math.log10(stop_hz / START_HZ)
+    grid = numpy.logspace(math.log10(START_HZ), math.log10(stop_hz), math.ceil(per_decade * decades) + 1)
     table = [output_density(receiver, frequency, temperature) for frequency in grid]
     transimpedance = receiver.midband_ohm()
     found = {}
@@ -98,6 +108,8 @@ def integrated(receiver, temperature, points=400):
         density = numpy.array([row[name] for row in table])
         found[name] = math.sqrt(numpy.trapezoid(density, grid)) / transimpedance
     total = math.sqrt(sum(value ** 2 for value in found.values()))
+    if not math.isfinite(total):
+        raise ValueError("the integrated noise is not finite")
     return total, found
 
 

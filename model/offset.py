@@ -8,7 +8,7 @@ sigma = A / sqrt(W L copies) with W and L in um.
 import dataclasses
 import math
 
-from scipy import stats
+from scipy import integrate, stats
 
 THRESHOLD_MATCHING = {
     "nfet_01v8": 3.356e-3,
@@ -23,6 +23,7 @@ START_CODE = 32
 # the output equals the front end's own offset at this code: the half-unit sink on outp
 # moves every code by a quarter step
 CENTRE_CODE = 31.25
+THREE_SIGMA_SHARE = math.erf(3 / math.sqrt(2))
 
 
 def threshold_sigma(model, width, length, copies=1.0):
@@ -57,23 +58,59 @@ class Offset:
         """At the first compare (mid-code) outp carries one unit and the half unit more."""
         return -self.step * (START_CODE - CENTRE_CODE)
 
-    # the search ends on the last code that still reads positive, so the residual
-    # lies within one step above the comparator's own offset
+    # Two searches, the second with the comparator's inputs crossed, end at x + b - f1 and
+    # x - b - f2 steps (f1, f2 in (0, 1]). Holding their sum plus one in half steps leaves
+    # (f1 + f2 - 1) / 2: the comparator's offset drops out and the residual is triangular
+    # on (-step / 2, step / 2).
     def trimmed_mean(self):
-        return self.step / 2
+        return 0.0
 
     def trimmed_sigma(self):
-        return math.hypot(self.step / math.sqrt(12), self.sigma_comparator)
+        return self.step / math.sqrt(24)
+
+    def residual_share(self, limit):
+        """Share of trimmed parts whose residual is within the limit."""
+        half = self.step / 2
+        if limit >= half:
+            return 1.0
+        return 1.0 - (1.0 - max(limit, 0.0) / half) ** 2
+
+    def residual_bound(self, share=THREE_SIGMA_SHARE):
+        """|Residual| that this share of parts stays within; three sigma by default."""
+        if not 0.0 <= share <= 1.0:
+            raise ValueError(f"a share of parts must lie in [0, 1], not {share}")
+        return self.step / 2 * (1.0 - math.sqrt(1.0 - share))
 
     def trim_range(self):
-        """Front-end offsets (V at the output) that the codes bring to within one step."""
+        """Offsets at the comparator (V at the output) that one search ends on inside the codes."""
         return -self.step * CENTRE_CODE, self.step * (CODES - 1 - CENTRE_CODE)
+
+    def in_reach(self, limit):
+        """Share of parts whose two searches, x + b and x - b, both end inside the range.
+
+        A search that runs past an end leaves half its overshoot in the held output, so when
+        both overshoot (the usual case) the part stays within the limit up to limit - step / 2
+        past the ends. One search alone past an end is counted by the same margin, which is
+        on the safe side.
+        """
+        low, high = self.trim_range()
+        margin = max(limit - self.step / 2, 0.0)
+        low, high = low - margin, high + margin
+        spread = self.untrimmed_sigma()
+
+        def both_inside(comparator):
+            top, bottom = high - abs(comparator), low + abs(comparator)
+            if top <= bottom:
+                return 0.0
+            return stats.norm.cdf(top / spread) - stats.norm.cdf(bottom / spread)
+
+        sigma = self.sigma_comparator
+        if sigma == 0:
+            return both_inside(0.0)
+        half, _ = integrate.quad(lambda b: both_inside(b) * stats.norm.pdf(b / sigma) / sigma,
+                                 0.0, 8 * sigma)
+        return 2 * half
 
     def trim_yield(self, limit):
         """Share of parts whose trimmed offset is within the limit, past both ends of the range too."""
-        low, high = self.trim_range()
-        spread = self.untrimmed_sigma()
-        in_reach = stats.norm.cdf((high + limit) / spread) - stats.norm.cdf((low - limit) / spread)
-        mean, sigma = self.trimmed_mean(), self.trimmed_sigma()
-        residual = stats.norm.cdf((limit - mean) / sigma) - stats.norm.cdf((-limit - mean) / sigma)
-        return in_reach * residual
+        return self.in_reach(limit) * self.residual_share(limit)

@@ -1,6 +1,7 @@
 import math
 import pathlib
 
+import numpy
 import pytest
 
 from model import blocks, compression, link, noise, offset, receiver
@@ -163,13 +164,74 @@ def test_offset_before_and_after_trim():
     small = trim(5e-3)
     assert small.untrimmed_sigma() == pytest.approx(5e-3)
     assert small.untrimmed_mean() == pytest.approx(-0.75 * 1.5e-3)
-    assert small.trimmed_mean() == pytest.approx(0.75e-3)
-    assert small.trimmed_sigma() == pytest.approx(math.hypot(1.5e-3 / math.sqrt(12), 1e-3))
+    assert small.trimmed_mean() == 0.0
+    assert small.trimmed_sigma() == pytest.approx(1.5e-3 / math.sqrt(24))
     assert small.trim_range() == pytest.approx((-31.25 * 1.5e-3, 31.75 * 1.5e-3))
     assert small.trim_yield(6e-3) == pytest.approx(1.0, abs=1e-6)
-    # a spread far past the range: the yield is the share within reach, about 0.4 of 1 V spread
-    wide = trim(1.0)
-    assert wide.trim_yield(6e-3) == pytest.approx(0.0424, rel=0.02)
+
+
+# triangular on (-a, a) with a = 0.75 mV: P(|r| < t) = 1 - (1 - t / a)^2, so the
+# 99.73 % point is a (1 - sqrt(0.0027)) = 0.7110 mV, below the 0.9186 mV of 3 sigma
+def test_residual_bound_of_the_triangle():
+    residual = trim(5e-3)
+    assert offset.THREE_SIGMA_SHARE == pytest.approx(0.9973002, rel=1e-7)
+    assert residual.residual_bound() == pytest.approx(0.711031e-3, rel=1e-5)
+    assert residual.residual_bound() < 3 * residual.trimmed_sigma()
+    assert residual.residual_bound(0.75) == pytest.approx(0.375e-3)
+    assert residual.residual_share(0.375e-3) == pytest.approx(0.75)
+    assert residual.residual_share(0.0) == 0.0
+    assert residual.residual_share(1.5e-3) == 1.0
+    with pytest.raises(ValueError):
+        residual.residual_bound(1.2)
+
+
+def searches(offset_steps, comparator_steps, crossed):
+    """Six-bit search from the MSB, keeping a trial bit while the comparator reads positive."""
+    sign = -1.0 if crossed else 1.0
+    code = numpy.zeros(len(offset_steps), dtype=int)
+    for bit in reversed(range(6)):
+        trial = code + (1 << bit)
+        code = numpy.where(offset_steps - trial + sign * comparator_steps > 0, trial, code)
+    return code
+
+
+# the held output (x - (c1 + c2 + 1) / 2 steps) against the model, over fixed-seed parts
+# whose comparator offsets reach several steps
+def test_two_searches_cancel_the_comparator():
+    generator = numpy.random.default_rng(7)
+    x = generator.uniform(16.0, 48.0, 400_000)
+    b = generator.normal(0.0, 3.0, len(x))
+    held = x - (searches(x, b, False) + searches(x, b, True) + 1) / 2
+    residual = trim(5e-3)
+    step = 1.5e-3
+    assert numpy.abs(held).max() <= 0.5
+    assert numpy.mean(held) * step == pytest.approx(residual.trimmed_mean(), abs=0.003 * step)
+    assert numpy.std(held) * step == pytest.approx(residual.trimmed_sigma(), rel=0.005)
+    assert numpy.quantile(numpy.abs(held), offset.THREE_SIGMA_SHARE) * step == pytest.approx(
+        residual.residual_bound(), rel=0.005)
+    # one search alone keeps the comparator's offset
+    single = x - searches(x, b, False)
+    assert numpy.std(single) > 2.5
+
+
+# 1 V of spread, the range -46.875 to 47.625 mV widened by 6 - 0.75 mV at each end; with
+# a comparator of sigma 10 mV each part loses 2 |b| of the span, on average 2 x 7.979 mV
+def test_trim_in_reach():
+    def wide(comparator):
+        return offset.Offset(
+            sigma_pair=1.0, sigma_load=0.0, sigma_follower=0.0, sigma_sink=0.0,
+            postamp_gain=1.0, load_drop=0.3, buffer_gain=1.0, sink_over_follower=1.0,
+            step=1.5e-3, sigma_comparator=comparator,
+        )
+
+    span = 0.5 * (math.erf(52.875e-3 / math.sqrt(2)) - math.erf(-52.125e-3 / math.sqrt(2)))
+    assert wide(0.0).in_reach(6e-3) == pytest.approx(span, rel=1e-6)
+    assert wide(0.0).trim_yield(6e-3) == pytest.approx(span, rel=1e-6)
+    assert wide(10e-3).in_reach(6e-3) == pytest.approx(
+        (105e-3 - 2 * 10e-3 * math.sqrt(2 / math.pi)) / math.sqrt(2 * math.pi), rel=1e-3)
+    # below half a step the range gets no margin and a share of the residuals is lost
+    plain = 0.5 * (math.erf(47.625e-3 / math.sqrt(2)) - math.erf(-46.875e-3 / math.sqrt(2)))
+    assert wide(0.0).trim_yield(0.5e-3) == pytest.approx(plain * (1 - (1 - 0.5 / 0.75) ** 2), rel=1e-6)
 
 
 def test_ekv_fit_recovers_its_device():
@@ -270,3 +332,183 @@ def test_noise_input_reference():
     total = sum(noise.output_density(receiver_chain, 20e6, 27).values())
     assert noise.input_density(receiver_chain, 27) == pytest.approx(
         math.sqrt(total) / abs(receiver_chain.transimpedance(20e6)))
+
+
+# 2 (7.034 x 0.35 + 0.2) / 0.8 = 6.655 uA; the offset's sign does not matter
+def test_sensitivity_with_the_eye():
+    assert link.sensitivity(0.35e-6, 0.2e-6, 1e-12, 0.8) == pytest.approx(6.6551e-6, rel=1e-4)
+    negative = link.sensitivity(0.35e-6, -0.2e-6, 1e-12, 0.8)
+    assert negative == link.sensitivity(0.35e-6, 0.2e-6, 1e-12, 0.8)
+    assert link.sensitivity(0.35e-6, 0.2e-6, 1e-12, 1.25) == pytest.approx(6.6551e-6 * 0.8 / 1.25, rel=1e-4)
+    for closed in (0.0, -0.1, math.nan):
+        with pytest.raises(ValueError):
+            link.sensitivity(0.35e-6, 0.2e-6, 1e-12, closed)
+
+
+# bits 0 1 1 0 with a 1.6 ns edge sampled every 0.4 ns: the rise ramps from the launch of
+# the second bit, the fall from the launch of the last, and the wrap-around is flat
+def test_pattern_current():
+    current = link.pattern_current([0, 1, 1, 0], 10, edge=1.6e-9)
+    assert current[:10] == pytest.approx([0.0] * 10)
+    assert current[10:16] == pytest.approx([0.0, 0.25, 0.5, 0.75, 1.0, 1.0])
+    assert current[20:30] == pytest.approx([1.0] * 10)
+    assert current[30:36] == pytest.approx([1.0, 0.75, 0.5, 0.25, 0.0, 0.0])
+    # the first bit follows the last one of the period before it
+    assert link.pattern_current([1, 0], 10, edge=1.6e-9)[:3] == pytest.approx([0.0, 0.25, 0.5])
+
+
+def flat(ohm):
+    return lambda frequency: numpy.full(len(frequency), complex(ohm))
+
+
+def low_pass(corner_hz):
+    return lambda frequency: 1.0 / (1.0 + 1j * frequency / corner_hz)
+
+
+def high_pass(time_constant):
+    def response(frequency):
+        s_tau = 2j * math.pi * frequency * time_constant
+        return s_tau / (1 + s_tau)
+    return response
+
+
+def test_eye_factor_of_a_flat_response():
+    assert link.eye_factor(flat(2e3)) == pytest.approx(1.0, abs=1e-9)
+    # an inverting chain is read with ones low
+    assert link.eye_factor(flat(-2e3)) == pytest.approx(1.0, abs=1e-9)
+    # a delay of 2.5 bits is found
+    delayed = lambda frequency: 2e3 * numpy.exp(-2j * math.pi * frequency * 10e-9)
+    assert link.eye_factor(delayed) == pytest.approx(1.0, abs=1e-9)
+
+
+def first_order_steady(bits, time_constant, samples_per_bit, edge, high):
+    """Periodic response of one pole to the ramped pattern, stepped exactly between breakpoints."""
+    unit = 4e-9
+    count = len(bits)
+    levels = [float(bit) for bit in bits]
+    corners_t, corners_u = [], []
+    for index in range(count):
+        corners_t += [index * unit, index * unit + edge]
+        corners_u += [levels[index - 1], levels[index]]
+    corners_t.append(count * unit)
+    corners_u.append(levels[-1])
+    sample_times = [index * unit / samples_per_bit for index in range(count * samples_per_bit)]
+    times = sorted(set(sample_times + corners_t))
+    inputs = numpy.interp(times, corners_t, corners_u)
+
+    def one_period(start):
+        value, samples = start, []
+        wanted = iter(sample_times)
+        next_sample = next(wanted)
+        for index in range(len(times) - 1):
+            if next_sample is not None and abs(times[index] - next_sample) < 1e-15:
+                samples.append(inputs[index] - value if high else value)
+                next_sample = next(wanted, None)
+            span = times[index + 1] - times[index]
+            slope = (inputs[index + 1] - inputs[index]) / span
+            decay = math.exp(-span / time_constant)
+            value = (inputs[index] + slope * span - slope * time_constant
+                     + (value - inputs[index] + slope * time_constant) * decay)
+        return value, numpy.array(samples)
+
+    # the state after a period from zero gives the periodic start in closed form
+    end, _ = one_period(0.0)
+    start = end / (1 - math.exp(-count * unit / time_constant))
+    return one_period(start)[1]
+
+
+def widest_inner(samples, bits, samples_per_bit):
+    bits = numpy.asarray(bits, dtype=bool)
+    launches = numpy.arange(len(bits)) * samples_per_bit
+    best = -math.inf
+    for delay in range(len(samples)):
+        read = samples[(launches + delay) % len(samples)]
+        best = max(best, read[bits].min() - read[~bits].max())
+    return best
+
+
+# PRBS-7 with 0.4 ns edges through a 250 MHz pole and through the 200 ns average, each
+# against a time-domain run of the same pole
+@pytest.mark.parametrize("high", [False, True])
+def test_eye_factor_of_one_pole(high):
+    from lumen import prbs
+    bits = prbs.prbs7(127)
+    if high:
+        time_constant = 200e-9
+        response = high_pass(time_constant)
+        omega = 2 * math.pi * 20e6 * time_constant
+        reference = omega / math.hypot(1, omega)
+    else:
+        time_constant = 1 / (2 * math.pi * 250e6)
+        response = low_pass(250e6)
+        reference = 1 / math.hypot(1, 20 / 250)
+    expected = widest_inner(first_order_steady(bits, time_constant, 32, 0.4e-9, high), bits, 32) / reference
+    assert link.eye_factor(response, samples_per_bit=32) == pytest.approx(expected, rel=2e-4)
+    assert expected == pytest.approx(0.8757 if high else 0.9980, abs=2e-4)
+
+
+# four ones and four zeros with square edges through the 200 ns average: the output leaps
+# to V = 1 / (1 + exp(-16 / 200)) on each rise and droops, so at the launch of each bit
+# the inner eye is 2 V exp(-12 / 200)
+def test_eye_factor_of_a_square_wave_through_the_average():
+    omega = 2 * math.pi * 20e6 * 200e-9
+    leap = 1 / (1 + math.exp(-16 / 200))
+    expected = 2 * leap * math.exp(-12 / 200) / (omega / math.hypot(1, omega))
+    found = link.eye_factor(high_pass(200e-9), [1, 1, 1, 1, 0, 0, 0, 0], edge=0.0)
+    assert found == pytest.approx(expected, rel=2e-4)
+    assert found == pytest.approx(0.98019, rel=1e-4)
+
+
+def test_eye_factor_rejects_bad_input():
+    for bits in ([1] * 8, [0] * 8, [0, 1, 2, 1], [[0, 1], [1, 0]]):
+        with pytest.raises(ValueError):
+            link.eye_factor(flat(1e3), bits)
+    with pytest.raises(ValueError):
+        link.eye_factor(lambda frequency: numpy.full(len(frequency), math.nan + 0j))
+    with pytest.raises(ValueError):
+        link.eye_factor(lambda frequency: numpy.ones(3, dtype=complex))
+    with pytest.raises(ValueError):
+        link.eye_factor(flat(0.0))
+    with pytest.raises(ValueError):
+        link.eye_factor(flat(1e3), edge=5e-9)
+
+
+# the eye of a response too slow for the pattern closes, and the sensitivity refuses it
+def test_closed_eye():
+    closed = link.eye_factor(low_pass(5e6))
+    assert closed < 0
+    with pytest.raises(ValueError):
+        link.sensitivity(0.35e-6, 0.2e-6, 1e-12, closed)
+
+
+def single_pole_noise_chain(corner_hz):
+    """Post-amplifier noise alone, flat, through its own output pole; every other source is negligible."""
+    receiver_chain = chain(corner_hz)
+    receiver_chain.noise = {name: (0.0, 0.0) for name in blocks.NOISE_DEVICES}
+    receiver_chain.noise["pair"] = (1e-18, 0.0)
+    return receiver_chain
+
+
+# 2 (1e-18 + 4kT / 3 kohm) (3 kohm)^2 over f_c (atan(f2 / f_c) - atan(f1 / f_c)), which
+# tends to pi / 2 f_c once the stop is far above the pole
+@pytest.mark.parametrize("corner_hz", [30e6, 300e6])
+def test_noise_at_the_decision_through_one_pole(corner_hz):
+    receiver_chain = single_pole_noise_chain(corner_hz)
+    density = 2 * (1e-18 + 4 * noise.BOLTZMANN * noise.kelvin(27) / 3e3) * 3e3 ** 2
+
+    def closed_form(stop_hz):
+        band = corner_hz * (math.atan(stop_hz / corner_hz) - math.atan(noise.START_HZ / corner_hz))
+        return math.sqrt(density * band) / receiver_chain.midband_ohm()
+
+    decision, parts = noise.integrated(receiver_chain, 27, noise.DECISION_STOP_HZ)
+    assert decision == pytest.approx(closed_form(3e9), rel=2e-4)
+    assert parts["post-amplifier"] == pytest.approx(decision, rel=1e-4)
+    assert noise.integrated(receiver_chain, 27)[0] == pytest.approx(closed_form(180e6), rel=2e-4)
+    if corner_hz == 30e6:
+        limit = math.sqrt(density * math.pi / 2 * corner_hz) / receiver_chain.midband_ohm()
+        assert decision == pytest.approx(limit, rel=4e-3)
+
+
+def test_noise_needs_a_band():
+    with pytest.raises(ValueError):
+        noise.integrated(noisy_chain(), 27, noise.START_HZ)
