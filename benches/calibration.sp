@@ -3,7 +3,7 @@
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/logic.sp
 
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision receiver
 
 vsupply supply vss pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
@@ -12,8 +12,8 @@ ipd pd vss dc 0
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.xopen.rgc_out) v(xdut.xopen.xpostamp.avg)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 0.2n 1.15u 0 0.2n uic
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
+tran 0.2n 1.65u 0 0.2n uic
 let diff = v(outp) - v(outn)
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let average_error = v(xdut.xopen.xpostamp.avg) - v(xdut.xopen.rgc_out)
@@ -28,7 +28,7 @@ meas tran done_at when v(done)=$&half rise=1
 let hold_start = done_at + 60n
 let hold_stop = done_at + 100n
 meas tran trimmed avg diff from=$&hold_start to=$&hold_stop
-let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / v(vdd)
+let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0) + v(half) / 2) / v(vdd)
 meas tran final_code find code at=$&hold_stop
 
 let untrimmed_mv = untrimmed * 1e3

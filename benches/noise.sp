@@ -1,9 +1,9 @@
-* noise: input-referred noise to 180 MHz, an estimate from .noise
+* noise: input-referred noise to 180 MHz and to 3 GHz, estimates from .noise
 .include $ROOT/cells/receiver.spice
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/midcode.sp
 
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision receiver
 
 vsupply vdd 0 {vdd}
 rsettle settle vss 1k
@@ -27,6 +27,13 @@ setplot noise2
 let irn_na = 1e9 * onoise_total / $tz20_ohm
 echo "irn_na = $&irn_na"
 print all > noise_contributions.txt
+
+* what the decision sees: every frequency the chain passes, over the same 20 MHz figure
+noise v(outp, outn) ipd dec 20 10k 3e9 1
+setplot noise4
+let sigma_d_na = 1e9 * onoise_total / $tz20_ohm
+echo "sigma_d_na = $&sigma_d_na"
+print all > noise_contributions_3g.txt
 rusage time
 .endc
 .end

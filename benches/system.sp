@@ -4,19 +4,19 @@
 .include $ROOT/benches/include/logic.sp
 .include $ROOT/build/stim/system.sp
 
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision receiver
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision receiver
 
 vsupply supply vss pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(vdd) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 tran 50p 3.7u 0 50p uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran done_at when v(done)=$&half rise=1
-let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / v(vdd)
-meas tran final_code find code at=1.1u
+let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0) + v(half) / 2) / v(vdd)
+meas tran final_code find code at=1.6u
 let done_us = done_at * 1e6
 echo "done_us = $&done_us"
 echo "code = $&final_code"

@@ -11,19 +11,19 @@ C {opin.sym} -1300 -320 0 0 {name=p4 lab=outp}
 C {opin.sym} -1300 -280 0 0 {name=p5 lab=outn}
 C {ipin.sym} -1400 -240 0 0 {name=p6 lab=ntail}
 C {ipin.sym} -1400 -200 0 0 {name=p7 lab=settle}
-C {sky130_fd_pr/res_high_po.sym} 0 -320 0 0 {name=RLp W=2 L=19.1 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 500 -320 0 0 {name=RLn W=2 L=19.1 model=res_high_po spiceprefix=X mult=1}
-T {3.3 k each for a gain of 4.2
-and outputs near 1.44 V} 40 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=Min W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -120 0 0 {name=Mref W=20 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 -320 0 0 {name=RLp W=2 L=13.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 -320 0 0 {name=RLn W=2 L=13.9 model=res_high_po spiceprefix=X mult=1}
+T {2.4 k each: gain near 5.7,
+outputs near 1.42 V at tt} 40 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=Min W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -120 0 0 {name=Mref W=100 L=0.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, because nfet_01v8 of this size
 leaves the tail near 0.05 V at ss_cold} 140 -230 0 0 0.2 0.2 {}
-T {gm 1.35 mS at 100 uA,
-moderate inversion} 140 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 60 0 0 {name=Mtail W=8 L=1 nf=1 mult=21 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {21 units of the ntail reference,
-one spare for V_DS below the diode} 390 40 0 0 0.2 0.2 {}
+T {wide for gm, 2.9 mS at 160 uA;
+its noise is referred through the RGC alone} 140 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 60 0 0 {name=Mtail W=8 L=1 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {32 units of the ntail reference, about 300 uA:
+the pair's noise falls with its current} 390 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -120 0 0 {name=Ravg W=1 L=122 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 60 0 0 {name=Cavg model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 T {40 k and 5 pF,
@@ -76,3 +76,16 @@ C {lab_pin.sym} -1130 90 0 1 {name=l36 lab=settle_n}
 C {lab_pin.sym} -1170 120 0 0 {name=l37 lab=settle}
 C {lab_pin.sym} -1130 150 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} -1130 120 0 1 {name=l39 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=Mbwp W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -150 0 1 {name=lMbwpd lab=vss}
+C {lab_pin.sym} 920 -90 0 1 {name=lMbwps lab=vss}
+C {lab_pin.sym} 880 -120 0 0 {name=lMbwpg lab=outp}
+C {lab_pin.sym} 920 -120 0 1 {name=lMbwpb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=Mbwn W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -150 0 1 {name=lMbwnd lab=vss}
+C {lab_pin.sym} 1220 -90 0 1 {name=lMbwns lab=vss}
+C {lab_pin.sym} 1180 -120 0 0 {name=lMbwng lab=outn}
+C {lab_pin.sym} 1220 -120 0 1 {name=lMbwnb lab=vss}
+T {gate capacitors, about 0.13 pF each in inversion:
+with the loads they set the band edge,
+after the pair's noise} 860 -260 0 0 0.2 0.2 {}

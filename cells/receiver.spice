@@ -7,21 +7,21 @@
 * receiver_open leaves the booster loop open between boost and gate5 for the loop
 * bench; receiver joins them.
 
-.subckt receiver vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision
-xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision gate5 gate5
+.subckt receiver vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision
+xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision gate5 gate5
 + receiver_open
 * strap between the two pins, side by side on one edge of rgc, 5 um
 cw_gate5 gate5 vss 1f
 .ends
 
-.subckt receiver_open vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision
+.subckt receiver_open vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision
 + boost gate5
 
 xbias vdd vss iref nbias ntail pbias vcn vcp bias
-xrgc vdd vss in rgc_out nbias vcn vcp sink_ref sink_gate bleed_gate boost gate5 rgc
-xrgc_filter vdd vss pbias sink_ref settle bleed_gate sink_gate rgc_filter
+xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate boost gate5 rgc
+xrgc_filter vdd vss pbias sink_ref settle bleed_gate sink_gate vcp vcp_filtered rgc_filter
 xpostamp vdd vss rgc_out pa_p pa_n ntail settle postamp
-xtrimdac vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias trimdac
+xtrimdac vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias half trimdac
 xbuffer vdd vss pa_p pa_n outp outn nbias buffer
 xcomparator vdd vss outp outn compare decision comparator
 
@@ -39,6 +39,7 @@ cw_in in vss 6f
 cw_sink_ref sink_ref vss 8f
 cw_sink_gate sink_gate vss 8f
 cw_bleed_gate bleed_gate vss 8f
+cw_vcp_filtered vcp_filtered vss 8f
 * bias lines across the floorplan, 150 um each
 cw_nbias nbias vss 32f
 cw_ntail ntail vss 32f
@@ -48,6 +49,8 @@ cw_vcp vcp vss 32f
 * logic lines from the calibration block, 100 um each
 cw_settle settle vss 22f
 cw_compare compare vss 22f
+cw_swap swap vss 22f
+cw_half half vss 22f
 cw_decision decision vss 22f
 cw_code0 code0 vss 22f
 cw_code1 code1 vss 22f

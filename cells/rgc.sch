@@ -4,18 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -480 0 0 {name=M2 W=6 L=0.35 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -480 0 0 {name=M2 W=9 L=0.35 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {triode, degenerates M4} -130 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -360 0 0 {name=M4 W=18 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {booster current, 3 vcp replica units} -130 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -360 0 0 {name=M4 W=30 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {booster current, 3.75 times the vcp replica} -130 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -240 0 0 {name=M3 W=18 L=0.5 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {cascode, 3 vcn replica units} -130 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -120 0 0 {name=M1 W=27 L=0.35 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {booster gm, holds in near 0.53 V} -130 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -480 0 0 {name=M6 W=11.4 L=0.6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {76 uA, L=0.6 for C_out/C_gs6 near 3} 870 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=Mclamp W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {off in the dark, holds out above in at a 500 uA peak} 870 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -300 0 0 {name=Mclamp W=120 L=0.15 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {off in the dark; three times M5 keeps M5 saturated at a 500 uA peak} 870 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -120 0 0 {name=M5 W=40 L=0.15 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {wide for headroom at the 500 uA peak} 870 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=Msink W=80 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -30,14 +30,14 @@ C {sky130_fd_pr/nfet_01v8.sym} -1800 200 0 0 {name=Mref_leg W=8 L=1 nf=4 mult=1 
 T {four nbias units} -1630 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -480 0 0 {name=Mbleed W=48 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {12 pbias units (W=4 L=1), 120 uA} 1870 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -300 0 0 {name=RG L=6.85 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {3.75 k, C_out/(gm6 C_gs6)} 1760 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -300 0 0 {name=RG L=3.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {2 k, below C_out/(gm6 C_gs6): less peaking, half the noise} 1760 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 700 300 0 0 {name=Rdeg_sink L=22.75 model=res_high_po_0p69 spiceprefix=X mult=10}
 T {ten units of 11.2 k, 1.1 k, degenerates the sink for noise} 760 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -1600 360 0 0 {name=Rdeg_ref L=22.75 model=res_high_po_0p69 spiceprefix=X mult=2}
 T {two units in parallel, five times Rdeg_sink} -1540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -240 0 0 {name=Cc W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.4 pF} 160 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -240 0 0 {name=Cc W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.24 pF, for R_in below 60 ohm} 160 -250 0 0 0.2 0.2 {}
 T {booster} -400 -600 0 0 0.3 0.3 {}
 T {input device, load and clamp} 600 -600 0 0 0.3 0.3 {}
 C {iopin.sym} -1500 -600 0 0 {name=p1 lab=vdd}

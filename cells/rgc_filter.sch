@@ -62,3 +62,15 @@ C {ipin.sym} -1500 -480 0 0 {name=p4 lab=sink_ref}
 C {ipin.sym} -1500 -440 0 0 {name=p5 lab=settle}
 C {opin.sym} -1500 -400 0 0 {name=p6 lab=bleed_gate}
 C {opin.sym} -1500 -360 0 0 {name=p7 lab=sink_gate}
+C {sky130_fd_pr/res_high_po.sym} -450 600 0 0 {name=Rfilt_vcp W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {100 k} -390 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 600 0 0 {name=Cfilt_vcp W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.24 pF to vdd, corner near 6 MHz: the booster current source
+keeps the vcp stack's noise out of the band and settles in 25 ns} -90 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} -450 570 0 1 {name=l98 lab=vcp}
+C {lab_pin.sym} -450 630 0 1 {name=l99 lab=vcp_filtered}
+C {lab_pin.sym} -470 600 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} -150 570 0 1 {name=l101 lab=vcp_filtered}
+C {lab_pin.sym} -150 630 0 1 {name=l102 lab=vdd}
+C {ipin.sym} -1500 -320 0 0 {name=p8 lab=vcp}
+C {opin.sym} -1500 -280 0 0 {name=p9 lab=vcp_filtered}

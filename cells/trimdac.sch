@@ -261,6 +261,42 @@ C {lab_pin.sym} 3180 -100 0 0 {name=l162 sig_type=std_logic lab=codeb5}
 C {lab_pin.sym} 3220 -70 0 0 {name=l163 sig_type=std_logic lab=tail5}
 C {lab_pin.sym} 3220 -100 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {steers the bit to outn} 3260 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -400 0 0 {name=Mibh W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -370 0 0 {name=lh141 sig_type=std_logic lab=halfb}
+C {lab_pin.sym} 3680 -400 0 0 {name=lh142 sig_type=std_logic lab=half}
+C {lab_pin.sym} 3720 -430 0 0 {name=lh143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 -400 0 0 {name=lh144 sig_type=std_logic lab=vdd}
+T {minimum inverter} 3760 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -300 0 0 {name=Miah W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -330 0 0 {name=lh145 sig_type=std_logic lab=halfb}
+C {lab_pin.sym} 3680 -300 0 0 {name=lh146 sig_type=std_logic lab=half}
+C {lab_pin.sym} 3720 -270 0 0 {name=lh147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3720 -300 0 0 {name=lh148 sig_type=std_logic lab=vss}
+T {minimum inverter} 3760 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -400 0 0 {name=Mjbh W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 -370 0 0 {name=lh149 sig_type=std_logic lab=halft}
+C {lab_pin.sym} 3880 -400 0 0 {name=lh150 sig_type=std_logic lab=halfb}
+C {lab_pin.sym} 3920 -430 0 0 {name=lh151 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3920 -400 0 0 {name=lh152 sig_type=std_logic lab=vdd}
+T {second stage, true phase} 3960 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -300 0 0 {name=Mjah W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 -330 0 0 {name=lh153 sig_type=std_logic lab=halft}
+C {lab_pin.sym} 3880 -300 0 0 {name=lh154 sig_type=std_logic lab=halfb}
+C {lab_pin.sym} 3920 -270 0 0 {name=lh155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3920 -300 0 0 {name=lh156 sig_type=std_logic lab=vss}
+T {second stage, true phase} 3960 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -100 0 0 {name=Msph W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -130 0 0 {name=lh157 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3680 -100 0 0 {name=lh158 sig_type=std_logic lab=halft}
+C {lab_pin.sym} 3720 -70 0 0 {name=lh159 sig_type=std_logic lab=tailh}
+C {lab_pin.sym} 3720 -100 0 0 {name=lh160 sig_type=std_logic lab=vss}
+T {steers the half unit to outp} 3760 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -100 0 0 {name=Msnh W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 -130 0 0 {name=lh161 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 3880 -100 0 0 {name=lh162 sig_type=std_logic lab=halfb}
+C {lab_pin.sym} 3920 -70 0 0 {name=lh163 sig_type=std_logic lab=tailh}
+C {lab_pin.sym} 3920 -100 0 0 {name=lh164 sig_type=std_logic lab=vss}
+T {steers the half unit to outn} 3960 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 100 0 0 {name=Mu5 W=0.5 L=10 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 70 0 0 {name=l165 sig_type=std_logic lab=tail5}
 C {lab_pin.sym} 3080 100 0 0 {name=l166 sig_type=std_logic lab=nbias}
@@ -268,8 +304,9 @@ C {lab_pin.sym} 3120 130 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 100 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {32 units of 0.31 uA (W/L 1/40 of the nbias unit)} 3160 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 100 0 0 {name=Mhalf W=0.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3820 70 0 0 {name=l169 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 3820 70 0 0 {name=l169 sig_type=std_logic lab=tailh}
 C {lab_pin.sym} 3780 100 0 0 {name=l170 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 3820 130 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3820 100 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {half unit fixed on outp} 3860 60 0 0 0.2 0.2 {}
+T {half unit, to outp while half is high} 3860 60 0 0 0.2 0.2 {}
+C {ipin.sym} -400 -70 0 0 {name=p12 lab=half}

@@ -217,11 +217,12 @@ vwire metal3 41.8 17.3 33.725 0.4
 # Cc over the mirror, bottom plate on vss
 set cx 36.0
 set cy 8.5
-place cc sky130_fd_pr__cap_mim_m3_1 $cx $cy w 14 l 14
-rect metal3 [expr {$cx - 3}] $bottom [expr {$cx + 3}] [expr {$cy - 7}]
+set cc_half 5.5
+place cc sky130_fd_pr__cap_mim_m3_1 $cx $cy w [expr {2 * $cc_half}] l [expr {2 * $cc_half}]
+rect metal3 [expr {$cx - 3}] $bottom [expr {$cx + 3}] [expr {$cy - $cc_half}]
 foreach x {-2.4 -1.2 0 1.2 2.4} {via via2 [expr {$cx + $x}] $vss_y 0.4 0.6}
 
-# M5 and Mclamp share one 16 finger row: even columns out, odd ones vdd then in
+# M5 and a third of Mclamp share one 16 finger row: even columns out, odd ones vdd then in
 set x5 36.0
 set y5 23.0
 place m5 sky130_fd_pr__nfet_01v8_lvt $x5 $y5 w 5 l 0.15 nf 16
@@ -242,6 +243,22 @@ vwire metal1 30.85 $gate_bottom $gate_top 0.3
 stack 40.9 $gate_top 1 3
 vwire metal3 40.9 $gate_top [expr {$top - 0.2}] 0.4
 
+# the rest of Mclamp in a second 16 finger row above: even columns out, odd ones vdd
+set yc 30.5
+place clamp sky130_fd_pr__nfet_01v8_lvt $x5 $yc w 5 l 0.15 nf 16
+set cols [columns $x5 0.15 16]
+set clamp_out_y [expr {$yc + 1.4}]
+set clamp_vdd_y [expr {$yc - 1.4}]
+tap_columns [pick $cols {0 2 4 6 8 10 12 14 16}] $clamp_out_y
+tap_columns [pick $cols {1 3 5 7 9 11 13 15}] $clamp_vdd_y
+hwire metal2 $clamp_out_y [lindex $cols 0] [lindex $cols 16]
+hwire metal2 $clamp_vdd_y 26.0 [lindex $cols 15]
+via via2 26.0 $clamp_vdd_y 0.4 0.4
+via via2 37.0 $clamp_out_y 0.4 0.4
+hwire metal1 [expr {$yc - 2.775}] 30.85 [lindex $cols 16] 0.23
+hwire metal1 [expr {$yc + 2.775}] 30.85 [lindex $cols 16] 0.23
+vwire metal1 30.85 $gate_top [expr {$yc + 2.775}] 0.3
+
 # M6 active inductor and its gate resistor RG
 set x6 27.5
 place m6 sky130_fd_pr__nfet_01v8_lvt $x6 $y5 w 3.8 l 0.6 nf 3
@@ -251,8 +268,9 @@ tap_columns [pick $cols {1 3}] $out_y
 hwire metal2 $out_y [lindex $cols 1] [lindex [columns $x5 0.15 16] 0]
 hwire metal2 $low_y 26.0 [lindex [columns $x5 0.15 16] 7]
 set xg 23.0
-place rg sky130_fd_pr__res_high_po_0p69 $xg 24.0 l 6.85
+place rg sky130_fd_pr__res_high_po_0p69 $xg 25.6 l 3.5
 rect metal1 [expr {$xg - 0.295}] 20.5 [lindex $cols 3] [expr {$y5 - 2.06}]
+rect metal1 [expr {$xg - 0.295}] 20.5 [expr {$xg + 0.295}] 22.2
 hwire metal1 28.4 $xg 26.0 0.5
 stack 26.0 28.4 1 3
 via via2 26.0 $low_y 0.4 0.4
@@ -261,7 +279,7 @@ via via2 26.0 $vdd_y 0.4 0.6
 
 # Mbleed above M5
 set xb 31.0
-set yb2 35.5
+set yb2 38.0
 lassign [place bleed sky130_fd_pr__pfet_01v8 $xb $yb2 w 4 l 1 nf 12 viagt 100] bw bh
 set cols [columns $xb 1 12]
 tap_columns [pick $cols {1 3 5 7 9 11}] [expr {$yb2 - 1.0}]
@@ -306,7 +324,8 @@ hwire metal1 $pad [lindex $cols3 0] [expr {$right - 0.115}] 0.23
 
 set x2 44.0
 set y2 35.0
-place m2 sky130_fd_pr__pfet_01v8_lvt $x2 $y2 w 2 l 0.35 nf 3 viagt 100
+set w2 3
+place m2 sky130_fd_pr__pfet_01v8_lvt $x2 $y2 w $w2 l 0.35 nf 3 viagt 100
 set cols [columns $x2 0.35 3]
 tap_columns [pick $cols {1 3}] 34.5
 tap_columns [pick $cols {0 2}] 35.5
@@ -314,14 +333,15 @@ hwire metal2 35.5 42.6 [lindex $cols 2]
 via via2 42.6 35.5 0.4 0.4
 vwire metal3 42.6 35.5 $vdd_y 0.4
 via via2 42.6 $vdd_y 0.4 0.6
-set pad [expr {$y2 - 1.32}]
+set pad [expr {$y2 - $w2 / 2.0 - 0.32}]
 hwire metal1 $pad 41.8 [lindex $cols 3] 0.23
 stack 41.8 $pad 1 3
-hwire metal1 [expr {$y2 + 1.32}] [lindex $cols 0] [lindex $cols 3] 0.23
-rect metal1 [expr {$x2 - 0.5}] [expr {$y2 + 1.715}] [expr {$x2 + 0.5}] $vdd_y
+hwire metal1 [expr {$y2 + $w2 / 2.0 + 0.32}] [lindex $cols 0] [lindex $cols 3] 0.23
+rect metal1 [expr {$x2 - 0.5}] [expr {$y2 + $w2 / 2.0 + 0.715}] [expr {$x2 + 0.5}] $vdd_y
 
 set y4 36.0
-place m4 sky130_fd_pr__pfet_01v8_lvt $x3 $y4 w 6 l 0.5 nf 3 viagt 100
+set w4 10
+place m4 sky130_fd_pr__pfet_01v8_lvt $x3 $y4 w $w4 l 0.5 nf 3 viagt 100
 set cols4 [columns $x3 0.5 3]
 tap_columns [pick $cols4 {1 3}] 34.5
 tap_columns [pick $cols4 {0 2}] 37.5
@@ -329,16 +349,16 @@ hwire metal2 34.5 [lindex $cols 1] [lindex $cols4 3]
 hwire metal2 37.5 46.6 [lindex $cols4 2]
 via via2 46.6 37.5 0.4 0.4
 vwire metal3 46.6 22.0 [expr {$top - 0.2}] 0.4
-set pad [expr {$y4 + 3.32}]
+set pad [expr {$y4 + $w4 / 2.0 + 0.32}]
 hwire metal1 $pad [lindex $cols4 0] [lindex $cols4 3] 0.23
 stack 50.295 [expr {$pad + 0.015}] 1 3
 vwire metal3 50.295 $pad [expr {$top - 0.2}] 0.4
-rect metal1 [expr {$x3 - 0.5}] [expr {$y4 + 3.715}] [expr {$x3 + 0.5}] $vdd_y
+rect metal1 [expr {$x3 - 0.5}] [expr {$y4 + $w4 / 2.0 + 0.715}] [expr {$x3 + 0.5}] $vdd_y
 
 # boost down to the Cc top plate on metal4
 vwire metal4 46.6 16.35 22.0 0.5
 hwire metal4 16.35 [expr {$cx + 0.5}] 46.6 0.5
-vwire metal4 [expr {$cx + 0.5}] 14.5 16.35 1.0
+vwire metal4 [expr {$cx + 0.5}] [expr {$cy + $cc_half - 1.0}] 16.35 1.0
 
 # reference branch: Mref_leg, then the PMOS diode and mirror sharing one row
 set xr 9.0

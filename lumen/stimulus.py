@@ -7,8 +7,8 @@ EYE_START = 20e-9
 EYE_WINDOW = (1.5e-6, 1.5e-6 + 2 * PERIOD_BITS * UNIT_INTERVAL)
 EYE_STOP = 2.52e-6
 
-# system: reset released at 220 ns, the search done near 1.0 us, data from 1.1 us
-SYSTEM_START = 1.1e-6
+# system: reset released at 220 ns, both searches done at 1.5 us, data from 1.6 us
+SYSTEM_START = 1.6e-6
 SYSTEM_WINDOW = (SYSTEM_START + 1.5e-6, 3.7e-6)
 SYSTEM_STOP = 3.7e-6
 

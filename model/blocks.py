@@ -22,6 +22,7 @@ DEVICES = {
     "pair": ("xpostamp.xmin", "nfet_01v8_lvt"),
     "pair_ref": ("xpostamp.xmref", "nfet_01v8_lvt"),
     "tail": ("xpostamp.xmtail", "nfet_01v8"),
+    "band_cap": ("xpostamp.xmbwp", "nfet_01v8"),
     "follower": ("xbuffer.xmfp", "nfet_01v8"),
     "follower_sink": ("xbuffer.xmsp", "nfet_01v8"),
     "comparator_input": ("xcomparator.xminp", "pfet_01v8_lvt"),
@@ -52,6 +53,7 @@ RESISTORS = {
     "r_g": "xrgc.xrg.x0",
     "r_load": "xpostamp.xrlp",
     "r_avg": "xpostamp.xravg",
+    "r_vcp": "xrgc_filter.xrfilt_vcp",
 }
 
 NODES = {
@@ -110,6 +112,7 @@ def probes():
         found.update(resistor_probes(name, path))
     found["c_boost"] = "@c.xdut.xrgc.xcc.c1[capacitance]"
     found["c_avg"] = "@c.xdut.xpostamp.xcavg.c1[capacitance]"
+    found["c_vcp"] = "@c.xdut.xrgc_filter.xcfilt_vcp.c1[capacitance]"
     for name, node in NODES.items():
         found[name] = f"v({node})"
     return found
@@ -168,7 +171,7 @@ def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
         f".include {folder / 'receiver_schematic.spice'}",
         f".include {ROOT / 'benches/include/frontend.sp'}",
         f".include {ROOT / 'benches/include/midcode.sp'}",
-        "xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 compare settle decision"
+        "xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision"
         " gate5 gate5 receiver_schematic",
         "vsupply vdd 0 {vdd}",
         "rsettle settle vss 1k",

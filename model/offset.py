@@ -20,9 +20,9 @@ RESISTOR_MATCHING = 2.060e-2
 
 CODES = 64
 START_CODE = 32
-# the output equals the front end's own offset at this code: the half-unit sink on outp
-# moves every code by a quarter step
-CENTRE_CODE = 31.25
+# the output equals the front end's own offset at this code: during the searches the half
+# unit sits on outn and raises every code by a quarter step
+CENTRE_CODE = 31.75
 THREE_SIGMA_SHARE = math.erf(3 / math.sqrt(2))
 
 
@@ -55,7 +55,7 @@ class Offset:
         return math.hypot(self.buffer_gain * at_postamp, at_buffer)
 
     def untrimmed_mean(self):
-        """At the first compare (mid-code) outp carries one unit and the half unit more."""
+        """At the first compare (mid-code) outp carries one unit more, outn the half unit."""
         return -self.step * (START_CODE - CENTRE_CODE)
 
     # Two searches, the second with the comparator's inputs crossed, end at x + b - f1 and

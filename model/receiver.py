@@ -65,6 +65,13 @@ class Bias:
     r_deg: float
     vcp_diode_r: float  # 1/gm of the vcp diode
     vcp_top_r: float    # on-resistance of the triode device above it
+    vcp_filter_r: float  # RC filter between the vcp line and M4
+    vcp_filter_c: float
+
+    def vcp_filter(self, frequency):
+        """|gain|^2 of the filter from the vcp stack to the M4 gate, the stack's own resistance included."""
+        resistance = self.vcp_diode_r + self.vcp_top_r + self.vcp_filter_r
+        return 1.0 / (1.0 + (2 * math.pi * frequency * resistance * self.vcp_filter_c) ** 2)
 
 
 @dataclasses.dataclass
@@ -145,7 +152,7 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
     # post-amplifier output node
     r_out = parallel(r_load, 1.0 / pair.gds)
     c_pa = (pair.c_db + pair.c_gd + figures["r_load.c_end0"] + loads.get("pa_p", 0.0) + dac_c
-            + follower.c_gd + follower.c_gb + follower.c_gs * (1.0 - buffer_gain))
+            + device["band_cap"].c_gg + follower.c_gd + follower.c_gb + follower.c_gs * (1.0 - buffer_gain))
     postamp = PostAmplifier(gm=pair.gm, r_load=r_load, r_out=r_out, c_out=c_pa,
                             r_avg=r_avg, c_avg=figures["c_avg"])
     postamp_gain = pair.gm * r_out
@@ -171,7 +178,8 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
         c_gs5=m5.c_gs, c_gd5=m5.c_gd, c_gs_clamp=clamp.c_gs, c_gs6=m6.c_gs, c_gate6=c_gate6,
     )
     bias = Bias(sink_gm=sink.gm, sink_gmb=sink.gmb, r_deg=figures["v_sink_source"] / sink.id,
-                vcp_diode_r=1.0 / device["vcp_diode"].gm, vcp_top_r=1.0 / device["vcp_top"].gds)
+                vcp_diode_r=1.0 / device["vcp_diode"].gm, vcp_top_r=1.0 / device["vcp_top"].gds,
+                vcp_filter_r=resistance("r_vcp"), vcp_filter_c=figures["c_vcp"])
     noise = ({name: blocks.device_noise(noise_figures, name) for name in blocks.NOISE_DEVICES}
              if noise_figures is not None else {})
     return Receiver(rgc=rgc, postamp=postamp, buffer=buffer, bias=bias, noise=noise)

@@ -104,11 +104,22 @@ def chain(postamp_pole_hz=None):
         rgc=rgc,
         postamp=receiver.PostAmplifier(gm=1e-3, r_load=3e3, r_out=3e3, c_out=c_out, r_avg=40e3, c_avg=5e-12),
         buffer=receiver.Buffer(gm=1.0, gmb=0.0, g_out=0.0, c_gs=0.0, c_out=1e-21, sink_gm=0.0),
-        bias=receiver.Bias(sink_gm=0.0, sink_gmb=0.0, r_deg=1e3, vcp_diode_r=1e3, vcp_top_r=1e3),
+        bias=receiver.Bias(sink_gm=0.0, sink_gmb=0.0, r_deg=1e3, vcp_diode_r=1e3, vcp_top_r=1e3,
+                           vcp_filter_r=0.0, vcp_filter_c=0.0),
         noise={},
         photodiode_c=1e-21,
         photodiode_r=1e-3,
     )
+
+
+# the stack's own 2 k and the 98 k filter resistor on 1 pF: half the power at 1.59 MHz
+def test_vcp_filter_corner():
+    bias = receiver.Bias(sink_gm=0.0, sink_gmb=0.0, r_deg=1e3, vcp_diode_r=1e3, vcp_top_r=1e3,
+                         vcp_filter_r=98e3, vcp_filter_c=1e-12)
+    corner = 1.0 / (2 * math.pi * 100e3 * 1e-12)
+    assert bias.vcp_filter(corner) == pytest.approx(0.5)
+    assert bias.vcp_filter(corner / 100) == pytest.approx(1.0, abs=1e-3)
+    assert bias.vcp_filter(10 * corner) == pytest.approx(1 / 101)
 
 
 # one pole left at 300 MHz: the bandwidth is that pole; gain 833.3 ohm x 3 less 0.22 %
@@ -163,10 +174,10 @@ def trim(untrimmed_pair_sigma):
 def test_offset_before_and_after_trim():
     small = trim(5e-3)
     assert small.untrimmed_sigma() == pytest.approx(5e-3)
-    assert small.untrimmed_mean() == pytest.approx(-0.75 * 1.5e-3)
+    assert small.untrimmed_mean() == pytest.approx(-0.25 * 1.5e-3)
     assert small.trimmed_mean() == 0.0
     assert small.trimmed_sigma() == pytest.approx(1.5e-3 / math.sqrt(24))
-    assert small.trim_range() == pytest.approx((-31.25 * 1.5e-3, 31.75 * 1.5e-3))
+    assert small.trim_range() == pytest.approx((-31.75 * 1.5e-3, 31.25 * 1.5e-3))
     assert small.trim_yield(6e-3) == pytest.approx(1.0, abs=1e-6)
 
 
@@ -214,7 +225,7 @@ def test_two_searches_cancel_the_comparator():
     assert numpy.std(single) > 2.5
 
 
-# 1 V of spread, the range -46.875 to 47.625 mV widened by 6 - 0.75 mV at each end; with
+# 1 V of spread, the range -47.625 to 46.875 mV widened by 6 - 0.75 mV at each end; with
 # a comparator of sigma 10 mV each part loses 2 |b| of the span, on average 2 x 7.979 mV
 def test_trim_in_reach():
     def wide(comparator):
@@ -224,13 +235,13 @@ def test_trim_in_reach():
             step=1.5e-3, sigma_comparator=comparator,
         )
 
-    span = 0.5 * (math.erf(52.875e-3 / math.sqrt(2)) - math.erf(-52.125e-3 / math.sqrt(2)))
+    span = 0.5 * (math.erf(52.125e-3 / math.sqrt(2)) - math.erf(-52.875e-3 / math.sqrt(2)))
     assert wide(0.0).in_reach(6e-3) == pytest.approx(span, rel=1e-6)
     assert wide(0.0).trim_yield(6e-3) == pytest.approx(span, rel=1e-6)
     assert wide(10e-3).in_reach(6e-3) == pytest.approx(
         (105e-3 - 2 * 10e-3 * math.sqrt(2 / math.pi)) / math.sqrt(2 * math.pi), rel=1e-3)
     # below half a step the range gets no margin and a share of the residuals is lost
-    plain = 0.5 * (math.erf(47.625e-3 / math.sqrt(2)) - math.erf(-46.875e-3 / math.sqrt(2)))
+    plain = 0.5 * (math.erf(46.875e-3 / math.sqrt(2)) - math.erf(-47.625e-3 / math.sqrt(2)))
     assert wide(0.0).trim_yield(0.5e-3) == pytest.approx(plain * (1 - (1 - 0.5 / 0.75) ** 2), rel=1e-6)
 
 

@@ -151,8 +151,9 @@ def model_lines(model, untrimmed, trimmed, yield_pct):
     figures = json.loads(model.read_text())["figures"]
     return [
         "The model bench at the same corner (`make trim-yield` runs it beside the samples) gives the offset"
-        " before the trim from the kit's threshold and resistor matching terms, and after it a residual"
-        " spread uniformly over one trim step plus the comparator's own offset.",
+        " before the trim from the kit's threshold and resistor matching terms, and after it the residual"
+        " of the two searches, triangular within half a trim step, with the comparator's own offset"
+        " cancelled.",
         "",
         "| Figure | Model | Samples |",
         "|---|---|---|",

@@ -8,10 +8,11 @@ creset reset_n vss 5f
 
 aadc [clock reset_n decision] [clock_d reset_n_d decision_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
-alogic [clock_d reset_n_d decision_d] [code5_d code4_d code3_d code2_d code1_d code0_d compare_d settle_d done_d] calibration
+alogic [clock_d reset_n_d decision_d] [code5_d code4_d code3_d code2_d code1_d code0_d half_d swap_d compare_d settle_d done_d]
++ calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration.vvp"] delay=200p
-adac [code5_d code4_d code3_d code2_d code1_d code0_d compare_d settle_d done_d]
-+ [code5_o code4_o code3_o code2_o code1_o code0_o compare_o settle_o done] logic_out
+adac [code5_d code4_d code3_d code2_d code1_d code0_d half_d swap_d compare_d settle_d done_d]
++ [code5_o code4_o code3_o code2_o code1_o code0_o half_o swap_o compare_o settle_o done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
 * output drivers of about 1 kohm
@@ -21,5 +22,7 @@ rcode3 code3_o code3 1k
 rcode2 code2_o code2 1k
 rcode1 code1_o code1 1k
 rcode0 code0_o code0 1k
+rhalf half_o half 1k
 rcompare compare_o compare 1k
+rswap swap_o swap 1k
 rsettle settle_o settle 1k

@@ -11,4 +11,6 @@ vcode1 codesrc1 vss 0
 rcode1 codesrc1 code1 1k
 vcode0 codesrc0 vss 0
 rcode0 codesrc0 code0 1k
+rhalf half vss 1k
 rcompare compare vss 1k
+rswap swap vss 1k
