@@ -1,4 +1,4 @@
-* comparator offset and decision time
+* comparator offset and decision time, straight and with the inputs crossed
 .include $ROOT/cells/receiver.spice
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/midcode.sp
@@ -9,9 +9,11 @@ vsupply vdd 0 {vdd}
 rsettle settle vss 1k
 ipd pd vss dc 0
 
-xcomparator vdd vss inp inn clk out comparator
+xcomparator vdd vss inp inn clk swap out comparator
+vswap swap vss 0
 
-* -5 mV to +5 mV about that common mode over 0.5 us, 0.2 mV a clock cycle
+* each pin -5 mV to +5 mV about that common mode over 0.5 us, so inp - inn moves
+* 0.4 mV a clock cycle
 vcommon common 0 dc 0
 vinp sourcep common pwl(0 -5m 0.5u 5m)
 vinn sourcen common pwl(0 5m 0.5u -5m)
@@ -36,6 +38,8 @@ save vdd inp inn clk out
 
 * The default reltol of 1e-3 gives about 1 mV of false hysteresis at the flip.
 option reltol=1e-4
+
+* straight, swap low
 tran 0.1n 0.5u
 
 let half = v(vdd)[0]/2
@@ -72,8 +76,58 @@ meas tran vp find v(inp) at=$&tsample
 meas tran vn find v(inn) at=$&tsample
 let offset_mv = 1000*(vp - vn)
 let decision_ns = 1e9*(tflip - tedge)
-echo "offset_mv = $&offset_mv"
-echo "decision_ns = $&decision_ns"
+set offset_text = "$&offset_mv"
+set decision_text = "$&decision_ns"
+
+* crossed, swap high
+* The second run covers only 2.4 mV either side of minus the straight offset, to
+* save CPU time. inp - inn falls at 0.4 mV a cycle, so the pair sees the same
+* rising ramp as before, and it passes minus the straight offset on the seventh
+* edge. A crossing that does not work fails the first-decision or flip check.
+let supply = v(vdd)[0]
+let startp = (-offset_mv + 2.596)/2000
+let stopp = (-offset_mv - 2.804)/2000
+let startn = -startp
+let stopn = -stopp
+alter vswap dc=$&supply
+alter @vinp[pwl] = [ 0 $&startp 135n $&stopp ]
+alter @vinn[pwl] = [ 0 $&startn 135n $&stopn ]
+tran 0.1n 135n
+
+let half = v(vdd)[0]/2
+
+let crossed_first = 0
+meas tran crossed_first find v(out) at=14n
+if crossed_first ge half
+  echo "error: the first decision with swap high is already 1"
+  quit 1
+end
+
+let crossed_flip = 0
+meas tran crossed_flip when v(out)=$&half rise=1 from=14n
+if crossed_flip lt 14n
+  echo "error: no flip from 0 to 1 in the ramp with swap high"
+  quit 1
+end
+
+let crossed_from = 5n + floor((crossed_flip - 5n)/10n)*10n - 1n
+let crossed_edge = 0
+meas tran crossed_edge when v(clk)=$&half rise=1 from=$&crossed_from
+if crossed_edge lt crossed_from
+  echo "error: no clock edge before the flip with swap high"
+  quit 1
+end
+
+let crossed_sample = crossed_edge - 0.2n
+meas tran crossed_vp find v(inp) at=$&crossed_sample
+meas tran crossed_vn find v(inn) at=$&crossed_sample
+let swapped_offset_mv = 1000*(crossed_vp - crossed_vn)
+let chopped_offset_mv = ($offset_text + swapped_offset_mv)/2
+
+echo "offset_mv = $offset_text"
+echo "decision_ns = $decision_text"
+echo "swapped_offset_mv = $&swapped_offset_mv"
+echo "chopped_offset_mv = $&chopped_offset_mv"
 rusage time
 quit 0
 .endc

@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {StrongARM comparator, PMOS input pair, SR latch on the output} -1500 -760 0 0 0.4 0.4 {}
+T {StrongARM comparator, PMOS input pair behind crossing switches, SR latch on the output} -1500 -760 0 0 0.4 0.4 {}
 C {iopin.sym} -1500 -640 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -1500 -600 0 0 {name=p2 lab=vss}
 C {ipin.sym} -1500 -560 0 0 {name=p3 lab=inp}
 C {ipin.sym} -1500 -520 0 0 {name=p4 lab=inn}
 C {ipin.sym} -1500 -480 0 0 {name=p5 lab=clk}
-C {opin.sym} -1500 -440 0 0 {name=p6 lab=out}
+C {ipin.sym} -1500 -440 0 0 {name=p7 lab=swap}
+C {opin.sym} -1500 -400 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 -240 0 0 {name=Mclkp W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1180 -210 0 1 {name=l1 lab=clkb}
 C {lab_pin.sym} -1220 -240 0 0 {name=l2 lab=clk}
@@ -30,14 +31,14 @@ C {lab_pin.sym} 20 -660 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} -20 -690 0 0 {name=l10 lab=clkb}
 C {lab_pin.sym} 20 -720 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 -690 0 1 {name=l12 lab=vdd}
-T {6 um: decides in 1.7 ns at tt and
-2.9 ns at ss_cold; a wider tail
+T {6 um: decides in 1.6 ns at tt and
+3.1 ns at ss_cold; a wider tail
 drives the pair into triode before
 the latch fires and lets more cross-
 pair offset through} 60 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -480 0 0 {name=Minp W=240 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -450 0 1 {name=l13 lab=drainp}
-C {lab_pin.sym} -420 -480 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} -420 -480 0 0 {name=l14 lab=gatep}
 C {lab_pin.sym} -380 -510 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} -380 -480 0 1 {name=l16 lab=vdd}
 T {240 x 1 um: 1.0 mV pair sigma in
@@ -46,7 +47,7 @@ about 0.76 mV at the input; L = 1 um
 keeps the channel fast} -340 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -480 0 0 {name=Minn W=240 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -450 0 1 {name=l17 lab=drainn}
-C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 380 -480 0 0 {name=l18 lab=gaten}
 C {lab_pin.sym} 420 -510 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 420 -480 0 1 {name=l20 lab=vdd}
 T {matched to Minp, own instance for
@@ -181,3 +182,47 @@ C {lab_pin.sym} 3220 -90 0 1 {name=l105 lab=out}
 C {lab_pin.sym} 3180 -60 0 0 {name=l106 lab=qb}
 C {lab_pin.sym} 3220 -30 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 3220 -60 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 210 0 0 {name=Mswapp W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 240 0 1 {name=l109 lab=swapb}
+C {lab_pin.sym} -1220 210 0 0 {name=l110 lab=swap}
+C {lab_pin.sym} -1180 180 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} -1180 210 0 1 {name=l112 lab=vdd}
+T {swap inverter, own swapb for the
+straight switches; static, so small} -1140 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 390 0 0 {name=Mswapn W=0.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 360 0 1 {name=l113 lab=swapb}
+C {lab_pin.sym} -1220 390 0 0 {name=l114 lab=swap}
+C {lab_pin.sym} -1180 420 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} -1180 390 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -690 0 0 {name=Mpassp W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -880 -720 0 1 {name=l117 lab=gatep}
+C {lab_pin.sym} -920 -690 0 0 {name=l118 lab=swapb}
+C {lab_pin.sym} -880 -660 0 1 {name=l119 lab=inp}
+C {lab_pin.sym} -880 -690 0 1 {name=l120 lab=vss}
+T {lvt NMOS: the pins sit near 0.44 V
+at ss, too low for a PMOS, and lvt
+has 15 to 30 % less on-resistance
+per um than nfet_01v8 at every corner} -840 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -510 0 0 {name=Mcrossp W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -880 -540 0 1 {name=l121 lab=gatep}
+C {lab_pin.sym} -920 -510 0 0 {name=l122 lab=swap}
+C {lab_pin.sym} -880 -480 0 1 {name=l123 lab=inn}
+C {lab_pin.sym} -880 -510 0 1 {name=l124 lab=vss}
+T {6 x 0.15 um: 0.6 ns into the pair's
+gates at ss_hot, 22 fF on each pin and
+about 7 % less receiver bandwidth.
+Narrower switches leave offset of
+their own after chopping (0.31 mV
+sigma at 2 um, 0.09 mV at 6 um, tt)} -840 -580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -690 0 0 {name=Mpassn W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -720 0 1 {name=l125 lab=gaten}
+C {lab_pin.sym} 980 -690 0 0 {name=l126 lab=swapb}
+C {lab_pin.sym} 1020 -660 0 1 {name=l127 lab=inn}
+C {lab_pin.sym} 1020 -690 0 1 {name=l128 lab=vss}
+T {matched to Mpassp} 1060 -740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -510 0 0 {name=Mcrossn W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -540 0 1 {name=l129 lab=gaten}
+C {lab_pin.sym} 980 -510 0 0 {name=l130 lab=swap}
+C {lab_pin.sym} 1020 -480 0 1 {name=l131 lab=inp}
+C {lab_pin.sym} 1020 -510 0 1 {name=l132 lab=vss}
+T {matched to Mcrossp} 1060 -560 0 0 0.2 0.2 {}
