@@ -15,16 +15,16 @@ save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.xopen.rgc_out) v(xdut.xope
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 tran 0.2n 1.65u 0 0.2n uic
 let diff = v(outp) - v(outn)
-let half = v(vdd)[length(v(vdd)) - 1] / 2
+let threshold = v(vdd)[length(v(vdd)) - 1] / 2
 let average_error = v(xdut.xopen.xpostamp.avg) - v(xdut.xopen.rgc_out)
 
 * untrimmed: mid-code, settle over, just before the first compare
-meas tran first_compare when v(compare)=$&half rise=1
+meas tran first_compare when v(compare)=$&threshold rise=1
 meas tran untrimmed find diff at=first_compare
 meas tran average_lag find average_error at=first_compare
 
 * trimmed: averaged from 60 to 100 ns after done
-meas tran done_at when v(done)=$&half rise=1
+meas tran done_at when v(done)=$&threshold rise=1
 let hold_start = done_at + 60n
 let hold_stop = done_at + 100n
 meas tran trimmed avg diff from=$&hold_start to=$&hold_stop

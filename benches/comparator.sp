@@ -9,8 +9,8 @@ vsupply vdd 0 {vdd}
 rsettle settle vss 1k
 ipd pd vss dc 0
 
-xcomparator vdd vss inp inn clk swap out comparator
-vswap swap vss 0
+xcomparator vdd vss inp inn clk crossed out comparator
+vswap crossed vss 0
 
 * each pin -5 mV to +5 mV about that common mode over 0.5 us, so inp - inn moves
 * 0.4 mV a clock cycle

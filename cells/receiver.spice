@@ -23,7 +23,7 @@ xrgc_filter vdd vss pbias sink_ref settle bleed_gate sink_gate vcp vcp_filtered 
 xpostamp vdd vss rgc_out pa_p pa_n ntail settle postamp
 xtrimdac vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias half trimdac
 xbuffer vdd vss pa_p pa_n outp outn nbias buffer
-xcomparator vdd vss outp outn compare vss decision comparator
+xcomparator vdd vss outp outn compare swap decision comparator
 
 * rgc to post-amplifier, 40 um
 cw_rgc_out rgc_out vss 10f
