@@ -77,3 +77,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Logic
 
 **The residual after the trim is a whole step, not half.** The plan placed the half-unit sink so that the residual would be within half a step. The self-checking bench showed that a correct search ends on the last code that still reads 1, so the trimmed output lies anywhere from the comparator's trip point up to one step above it, and the fixed half unit only moves every code boundary by a quarter step. With a half-step bound the real logic gave 214 misses. Nothing is mended, because the offset after trim is within its limit with room (0.66 mV at ss_cold, worst mismatch sample 2.1 mV). The budget becomes one step plus three sigma of the comparator, about 4 mV against 6 mV. The bench checks the residual against that bound, and the model's trimmed offset is uniform over one step.
+
+## Sensitivity of one part
+
+The stretch row asks for 2 uA pp at a bit error ratio of 1e-12. With Q = 7.03, the model's eye factor h = 0.874 (the 200 ns average's wander for PRBS-7 takes most of the rest) and a residual of 0.09 uA at the input, that needs sigma_d of at most (0.874 x 1 uA - 0.09 uA) / 7.03 = 111 nA over every frequency the chain passes. Three attempts were made, each run on the schematic core at tt with the noise integrated to 3 GHz (exploration decks, not CI), and the sensitivity taken as 2 (Q sigma_d + 0.09 uA) / h:
+
+| attempt | change | sigma_d at tt | bandwidth at ss_hot | sensitivity |
+|---|---|---|---|---|
+| 1 | the chain as built: band edge at the post-amplifier outputs, R_G 2 kohm, pair at about 300 uA | 189 nA | 225 MHz | 3.24 uA pp (3.15 from the model bench at tt) |
+| 2 | band-limit capacitors 5.5 um square instead of 4 um | 168 nA | 182 MHz, below the 195 MHz budget | 2.90 uA pp |
+| 3 | 6 um capacitors, pair W=150 at about 450 uA into 1.6 kohm, R_G 1.3 kohm | 156 nA | 170 MHz, below the 180 MHz row | 2.72 uA pp |
+
+The noise that the RGC makes on its own (sink, bleed, M6, M5, the booster and its bias, the photodiode's series resistance) is 98 nA to 180 MHz and 146 nA to 3 GHz at tt, a density near 7.3 pA/rtHz. With R_G, the post-amplifier, the buffer, the average and the trim DAC all made silent, and the band at the narrowest the bandwidth budget allows (195 MHz at ss_hot, about 240 MHz at tt, noise bandwidth at least 1.1 times that), sigma_d would still be about 119 nA and the sensitivity 2.1 uA pp, before the loss of eye that the narrower band brings. Each of those RGC sources is tied to a figure that is held: M6's noise to the RGC gain, the sink's and the bleed's to the M5 current that sets the input resistance and the loop's phase margin. The 2 uA row is therefore out of reach in this architecture, and it stays printed as unmet with its best figure.
