@@ -42,8 +42,8 @@ def test_known_answer(tmp_path):
     assert summary["offset before trim, magnitude, mean / sigma"] == "7.00 / 2.58 mV"
     assert summary["offset after trim, signed, mean / sigma"] == "1.25 / 4.35 mV"
     assert summary["largest trimmed offset"] == "7.00 mV (sample 3)"
-    assert summary["final codes"] == "0 to 63"
-    assert summary["samples ending on code 0 or 63"] == "2"
+    assert summary["final codes"] == "0.5 to 63.5"
+    assert summary["samples held at an end of the range, 0.5 or 63.5"] == "2"
 
     # the run without mismatch is not a sample
     assert sorted(rows) == [1, 2, 3, 4]
@@ -64,6 +64,19 @@ def test_largest_in_either_order(tmp_path):
     assert summary["largest trimmed offset"] == "7.00 mV (sample 2)"
     assert summary["offset before trim, signed, mean / sigma"] == "2.00 / 8.16 mV"
     assert rows[4][:3] == ["1", "-10.00", "+2.00"]
+
+
+# codes come in half steps: 33.5 is held, 31.25 lies between two and fails its sample
+def test_code_between_half_steps_fails_its_sample(tmp_path):
+    run = tmp_path / "quarter"
+    shutil.copytree(CASES / "known", run)
+    log = run / "spec" / "calibration" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("code = 25.006", "code = 31.25"))
+    result, out, summary, rows = table(tmp_path, run, 4)
+    assert result.returncode == 0, result.stderr
+    assert "code reads 31.25, between two half codes or out of range" in out.read_text()
+    assert rows[1][-1] == "no"
+    assert rows[2][3] == "33.5"
 
 
 def test_missing_figure_is_a_failed_sample(tmp_path):

@@ -43,7 +43,9 @@ PINS = [
     ("outp, outn", "analog out", "differential output, 100 fF per side"),
     ("iref", "analog in", "10 uA bias reference into the pin"),
     ("code0 to code5", "digital in", "trim code from the calibration logic"),
+    ("half", "digital in", "half-step trim unit to outp when high"),
     ("compare", "digital in", "comparator clock, high to decide"),
+    ("swap", "digital in", "comparator inputs crossed when high"),
     ("settle", "digital in", "high to bypass the averaging RC and the bias filters"),
     ("decision", "digital out", "1 when outp is above outn"),
 ]
@@ -52,7 +54,7 @@ LOGIC_PINS = [
     ("clk", "in", "25 MHz from the host"),
     ("rst_n", "in", "asynchronous reset, low active"),
     ("decision", "in", "from the receiver"),
-    ("code[5:0], compare, settle", "out", "to the receiver"),
+    ("code[5:0], half, swap, compare, settle", "out", "to the receiver"),
     ("done", "out", "high once the trim code is held"),
 ]
 
@@ -305,8 +307,10 @@ def render(name, report, core_report, values, specs, model, swing_10, swing_500)
 lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130. A regulated-cascode
 input with a cascoded-inverter booster and an NMOS active-inductor load turns the current
 of a 500 fF photodiode into a voltage, a resistor-loaded post-amplifier compares it with
-its own 200 ns average, and source followers drive 100 fF per side. A 6-bit trim DAC set by
-a successive-approximation search at start-up cancels the output offset.
+its own 200 ns average, and source followers drive 100 fF per side. A 6-bit trim DAC with a
+steered half unit cancels the output offset at start-up. Two successive-approximation searches
+set it, the second with the comparator's inputs crossed, and the mean of the two codes is held,
+so that the comparator's own offset drops out.
 
 Every figure here comes from {name}, unless a section names another run. The last
 lines of that run were `SIGNOFF {report['verdict']}` for `signoff/receiver.toml` and

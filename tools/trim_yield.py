@@ -11,7 +11,9 @@ import sys
 import tomllib
 
 # 6-bit trim DAC
-LAST_CODE = 63
+# the held code in half steps: both searches at code 0 hold 0.5, both at 63 hold 63.5
+LOWEST_HELD = 0.5
+HIGHEST_HELD = 63.5
 
 # echoed magnitudes in mV, and the signed measurements in V that they come from
 MAGNITUDES = ["untrimmed_mv", "offset_mv", "code"]
@@ -92,11 +94,11 @@ def read_sample(folder, index):
         if not math.isclose(abs(sample.figures[signed] * 1e3), abs(sample.figures[magnitude]), rel_tol=1e-3, abs_tol=1e-3):
             raise Garbled(f"sample {index}: {signed} = {sample.figures[signed]:g} V disagrees with {magnitude}")
 
-    code = sample.figures["code"]
-    if abs(code - round(code)) > 0.1 or not 0 <= round(code) <= LAST_CODE:
-        sample.reason = f"code reads {code:g}, between two codes or out of range"
+    half_steps = round(2 * sample.figures["code"])
+    if abs(2 * sample.figures["code"] - half_steps) > 0.2 or not LOWEST_HELD <= half_steps / 2 <= HIGHEST_HELD:
+        sample.reason = f"code reads {sample.figures['code']:g}, between two half codes or out of range"
     else:
-        sample.figures["code"] = round(code)
+        sample.figures["code"] = half_steps / 2
     return sample
 
 
@@ -210,11 +212,11 @@ def report(samples, bench, corner, row, bar, extracted, schematic, command, mode
     if read:
         worst = max(read, key=lambda sample: sample.figures["offset_mv"])
         codes = [sample.figures["code"] for sample in read]
-        ends = sum(code in (0, LAST_CODE) for code in codes)
+        ends = sum(code in (LOWEST_HELD, HIGHEST_HELD) for code in codes)
         lines += [
             f"| largest trimmed offset | {worst.figures['offset_mv']:.2f} mV (sample {worst.index}) |",
             f"| final codes | {min(codes):g} to {max(codes):g} |",
-            f"| samples ending on code 0 or {LAST_CODE} | {ends} |",
+            f"| samples held at an end of the range, {LOWEST_HELD:g} or {HIGHEST_HELD:g} | {ends} |",
         ]
     else:
         lines += ["| largest trimmed offset | none read |", "| final codes | none read |"]
