@@ -365,7 +365,7 @@ bias) and is set against the transistors' own ac run in the same bench.
 {model_only_table(model)}
 
 The eye bench at tt swings {swing_10:.1f} mV pp at 10 uA and {swing_500:.0f} mV pp at
-500 uA, peaking and the wander of the average included, against the model's
+500 uA between the extremes of its window, the wander of the average included, against the model's
 {figures['swing_10ua_mv']:.1f} and {figures['swing_500ua_mv']:.0f} mV between settled levels.
 At 500 uA the post-amplifier pair is driven well past its linear range, so the swing is set
 by its tail current. The compression, the 500 uA swing over 50 times the 10 uA one, is

@@ -85,7 +85,7 @@ point gives the model its parameters and its ac point gives the transistors' own
 resistance at 20 MHz, as the ac bench reads it. At the drawn width the booster gain is
 {booster['booster_gain']:.1f} with M2 in triode, against the paper's equation (6) with M2
 saturated. The paper's equation (5) is a dc figure and sits far below the 20 MHz one,
-because the booster's dominant pole is near 3 MHz. Note that equation (6) takes M2's
+because the booster's dominant pole sits at a few MHz. Note that equation (6) takes M2's
 small on-resistance for an output resistance, so its dc input resistance rises as M2
 widens, while the triode form stays near 5 ohm.
 
@@ -100,7 +100,7 @@ widens, while the triode form stays near 5 ohm.
 The paper's Table 1 ("Investigation of a cascoded inverter as the booster of a regulated
 cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver",
 section 4) gives 143 ohm at 0.25 um of M5 falling to 100 ohm at 2.5 um. In the plot its
-trend is scaled to our nominal point. Here a wider M5 helps only up to the drawn width:
+trend is scaled to our nominal point. Here a wider M5 helps only up to about the drawn width:
 past it, the extra C_gs5 loads the booster output and the loop gain at 20 MHz falls.
 
 ![input resistance against width](figures/rin_sweep.png)

@@ -7,9 +7,9 @@ for comparison with the paper, the width of M5, at tt with 0 A of photocurrent. 
 is one deck on the schematic core (the drawn core has one width only): its operating
 point gives the model its parameters and its ac point gives the transistors' own input
 resistance at 20 MHz, as the ac bench reads it. At the drawn width the booster gain is
-56.7 with M2 in triode, against the paper's equation (6) with M2
+51.8 with M2 in triode, against the paper's equation (6) with M2
 saturated. The paper's equation (5) is a dc figure and sits far below the 20 MHz one,
-because the booster's dominant pole is near 3 MHz. Note that equation (6) takes M2's
+because the booster's dominant pole sits at a few MHz. Note that equation (6) takes M2's
 small on-resistance for an output resistance, so its dc input resistance rises as M2
 widens, while the triode form stays near 5 ohm.
 
@@ -17,30 +17,30 @@ widens, while the triode form stays near 5 ohm.
 
 | width of M1, M2 scaled with it (um) | transistors, 20 MHz (ohm) | model, 20 MHz (ohm) | model error (%) | model at dc (ohm) | paper's equation (5) at dc (ohm) |
 |---|---|---|---|---|---|
-| 6.75 | 92.3 | 94.1 | +1.9 | 4.92 | 10.3 |
-| 13.5 | 61.2 | 62.7 | +2.5 | 4.84 | 13.2 |
-| 20.2 | 49.5 | 50.8 | +2.6 | 4.82 | 16.2 |
-| 27 | 43.8 | 45.0 | +2.6 | 4.82 | 19.2 |
-| 40.5 | 38.0 | 39.0 | +2.6 | 4.79 | 24.9 |
-| 54 | 34.9 | 35.7 | +2.5 | 4.77 | 31.0 |
-| 81 | 31.7 | 32.5 | +2.4 | 4.71 | 42.3 |
+| 6.75 | 69.4 | 71.0 | +2.3 | 5.47 | 10.9 |
+| 13.5 | 43.8 | 44.9 | +2.6 | 5.36 | 13.8 |
+| 20.2 | 34.8 | 35.7 | +2.5 | 5.29 | 16.6 |
+| 27 | 30.4 | 31.2 | +2.4 | 5.26 | 19.4 |
+| 40.5 | 25.9 | 26.4 | +2.2 | 5.22 | 25.5 |
+| 54 | 23.6 | 24.0 | +2.0 | 5.16 | 31.3 |
+| 81 | 21.2 | 21.6 | +1.8 | 5.06 | 41.4 |
 
 ## Width of M5
 
 | width of M5 (um) | transistors, 20 MHz (ohm) | model, 20 MHz (ohm) | model error (%) | model at dc (ohm) | paper's equation (5) at dc (ohm) |
 |---|---|---|---|---|---|
-| 10 | 59.3 | 60.4 | +1.8 | 8.43 | 34.3 |
-| 20 | 47.3 | 48.6 | +2.7 | 5.75 | 23.2 |
-| 30 | 44.6 | 45.8 | +2.8 | 5.09 | 20.4 |
-| 40 | 43.8 | 45.0 | +2.6 | 4.82 | 19.2 |
-| 60 | 43.8 | 44.7 | +2.2 | 4.28 | 17.0 |
-| 80 | 45.3 | 46.0 | +1.6 | 4.12 | 16.3 |
-| 120 | 49.3 | 49.5 | +0.5 | 3.95 | 15.6 |
+| 10 | 40.8 | 41.7 | +2.1 | 9.27 | 35.0 |
+| 20 | 32.7 | 33.6 | +2.7 | 6.29 | 23.4 |
+| 30 | 30.9 | 31.8 | +2.7 | 5.56 | 20.6 |
+| 40 | 30.4 | 31.2 | +2.4 | 5.26 | 19.4 |
+| 60 | 30.3 | 30.9 | +1.9 | 4.67 | 17.2 |
+| 80 | 31.4 | 31.8 | +1.4 | 4.49 | 16.5 |
+| 120 | 34.0 | 34.1 | +0.3 | 4.31 | 15.8 |
 
 The paper's Table 1 ("Investigation of a cascoded inverter as the booster of a regulated
 cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver",
 section 4) gives 143 ohm at 0.25 um of M5 falling to 100 ohm at 2.5 um. In the plot its
-trend is scaled to our nominal point. Here a wider M5 helps only up to the drawn width:
+trend is scaled to our nominal point. Here a wider M5 helps only up to about the drawn width:
 past it, the extra C_gs5 loads the booster output and the loop gain at 20 MHz falls.
 
 ![input resistance against width](figures/rin_sweep.png)
