@@ -79,6 +79,17 @@ proc pick {list indices} {
     return $result
 }
 
+# a 16 finger lvt row of 5 um fingers with its out track: even columns tapped 1.4 um
+# above the centre, odd ones 1.4 um below; returns the columns
+proc finger_row {name x y} {
+    place $name sky130_fd_pr__nfet_01v8_lvt $x $y w 5 l 0.15 nf 16
+    set cols [columns $x 0.15 16]
+    tap_columns [pick $cols {0 2 4 6 8 10 12 14 16}] [expr {$y + 1.4}]
+    tap_columns [pick $cols {1 3 5 7 9 11 13 15}] [expr {$y - 1.4}]
+    hwire metal2 [expr {$y + 1.4}] [lindex $cols 0] [lindex $cols 16]
+    return $cols
+}
+
 # floorplan
 set left 0.0
 set right 54.0
@@ -225,14 +236,9 @@ foreach x {-2.4 -1.2 0 1.2 2.4} {via via2 [expr {$cx + $x}] $vss_y 0.4 0.6}
 # M5 and a third of Mclamp share one 16 finger row: even columns out, odd ones vdd then in
 set x5 36.0
 set y5 23.0
-place m5 sky130_fd_pr__nfet_01v8_lvt $x5 $y5 w 5 l 0.15 nf 16
-set cols [columns $x5 0.15 16]
+set cols [finger_row m5 $x5 $y5]
 set out_y [expr {$y5 + 1.4}]
 set low_y [expr {$y5 - 1.4}]
-tap_columns [pick $cols {0 2 4 6 8 10 12 14 16}] $out_y
-tap_columns [pick $cols {1 3 5 7}] $low_y
-tap_columns [pick $cols {9 11 13 15}] $low_y
-hwire metal2 $out_y [lindex $cols 0] [lindex $cols 16]
 hwire metal2 $low_y [lindex $cols 9] 41.8
 via via2 41.8 $low_y 0.4 0.4
 set gate_top [expr {$y5 + 2.775}]
@@ -245,13 +251,9 @@ vwire metal3 40.9 $gate_top [expr {$top - 0.2}] 0.4
 
 # the rest of Mclamp in a second 16 finger row above: even columns out, odd ones vdd
 set yc 30.5
-place clamp sky130_fd_pr__nfet_01v8_lvt $x5 $yc w 5 l 0.15 nf 16
-set cols [columns $x5 0.15 16]
+set cols [finger_row clamp $x5 $yc]
 set clamp_out_y [expr {$yc + 1.4}]
 set clamp_vdd_y [expr {$yc - 1.4}]
-tap_columns [pick $cols {0 2 4 6 8 10 12 14 16}] $clamp_out_y
-tap_columns [pick $cols {1 3 5 7 9 11 13 15}] $clamp_vdd_y
-hwire metal2 $clamp_out_y [lindex $cols 0] [lindex $cols 16]
 hwire metal2 $clamp_vdd_y 26.0 [lindex $cols 15]
 via via2 26.0 $clamp_vdd_y 0.4 0.4
 via via2 37.0 $clamp_out_y 0.4 0.4
