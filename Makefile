@@ -35,10 +35,13 @@ build/xschem/%.spice: cells/%.sch
 
 .PHONY: layout figures
 
-layout: build/layout/rgc.gds
+# every script in layout/ but the shared helpers draws one cell
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic exits 0 after a Tcl error, so the log decides
-build/layout/rgc.gds: layout/rgc.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $@.log 2>&1 < /dev/null
