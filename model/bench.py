@@ -88,7 +88,7 @@ def main():
         blocks.run_ngspice(blocks.device_noise_deck(header, figures), folder, "device_noise"),
         blocks.noise_names())
     transistors = transistor_ac(header, netlist, folder)
-    chain = receiver.from_blocks(figures, blocks.core_wiring(netlist),
+    chain = receiver.from_blocks(figures, blocks.drawn_wiring(netlist, blocks.ROOT / "cells/receiver.spice"),
                                  blocks.wire_loads(blocks.ROOT / "cells/receiver.spice"), noise_figures)
 
     # small signal

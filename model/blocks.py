@@ -67,8 +67,8 @@ NODES = {
     "v_avg": "xdut.xpostamp.avg",
 }
 
-# nets of the drawn core whose wiring capacitance comes from its extraction
-CORE_NETS = ("in", "out", "boost", "gate5", "gate6")
+# leaf cells of receiver_open
+LEAVES = ("bias", "rgc", "rgc_filter", "postamp", "trimdac", "buffer", "comparator")
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_.]*) = (\S+)\s*$")
 
@@ -118,15 +118,15 @@ def probes():
     return found
 
 
-def schematic_core(source, target, scale=None):
-    """The schematic rgc under its own name, so it can sit beside the extracted one.
+def schematic_copy(source, target, cell, scale=None):
+    """A leaf's schematic under the name CELL_schematic, so it can sit beside its extraction.
 
     scale: {instance: factor} widens devices of the copy (the width sweep).
     """
     text = pathlib.Path(source).read_text()
-    renamed, count = re.subn(r"^\.subckt rgc ", ".subckt rgc_schematic ", text, flags=re.M)
+    renamed, count = re.subn(rf"^\.subckt {cell} ", f".subckt {cell}_schematic ", text, flags=re.M)
     if count != 1:
-        raise BlockRunError(f"{source}: no subcircuit rgc")
+        raise BlockRunError(f"{source}: no subcircuit {cell}")
     for instance, factor in (scale or {}).items():
         pattern = re.compile(rf"^({re.escape(instance)} .*? W=)([0-9.]+)", re.M | re.I)
         renamed, count = pattern.subn(lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.4g}",
@@ -136,38 +136,52 @@ def schematic_core(source, target, scale=None):
     pathlib.Path(target).write_text(renamed)
 
 
-def schematic_receiver(source, target):
-    """receiver_open with the schematic rgc in it, loop joined by the caller."""
+def receiver_body(source):
+    """The lines of receiver_open in receiver.spice, from .subckt to .ends."""
     lines = pathlib.Path(source).read_text().splitlines()
     start = next((i for i, line in enumerate(lines) if line.startswith(".subckt receiver_open ")), None)
     if start is None:
         raise BlockRunError(f"{source}: no subcircuit receiver_open")
     stop = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
-    body = lines[start:stop + 1]
+    return lines[start:stop + 1]
+
+
+def schematic_receiver(source, target):
+    """receiver_open with every leaf's schematic copy in it, loop joined by the caller."""
+    body = receiver_body(source)
     body[0] = body[0].replace("receiver_open", "receiver_schematic", 1)
-    swapped = 0
+    swapped = set()
     for index, line in enumerate(body):
-        if line.startswith("xrgc ") and line.split()[-1] == "rgc":
-            body[index] = line[: -len("rgc")] + "rgc_schematic"
-            swapped += 1
-    if swapped != 1:
-        raise BlockRunError(f"{source}: no rgc instance in receiver_open")
+        fields = line.split()
+        if fields and fields[0].startswith("x") and fields[-1] in LEAVES:
+            body[index] = " ".join(fields[:-1] + [f"{fields[-1]}_schematic"])
+            if fields[-1] in swapped:
+                raise BlockRunError(f"{source}: two instances of {fields[-1]} in receiver_open")
+            swapped.add(fields[-1])
+    missing = set(LEAVES) - swapped
+    if missing:
+        raise BlockRunError(f"{source}: no instance of {', '.join(sorted(missing))} in receiver_open")
     pathlib.Path(target).write_text("\n".join(body) + "\n")
 
 
 def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
-    """Operating point of the receiver with the schematic core, printing every probe.
+    """Operating point of the receiver on the schematic leaves, printing every probe.
 
-    analysis: more control lines after the probes (the width sweep adds its ac run).
+    scale: widens devices of the schematic rgc (the width sweep); analysis: more control
+    lines after the probes (the width sweep adds its ac run).
     """
     folder = pathlib.Path(folder)
-    schematic_core(ROOT / "build/xschem/rgc.spice", folder / "rgc_schematic.spice", scale)
+    copies = []
+    for cell in LEAVES:
+        copy = folder / f"{cell}_schematic.spice"
+        schematic_copy(ROOT / f"build/xschem/{cell}.spice", copy, cell, scale if cell == "rgc" else None)
+        copies.append(f".include {copy}")
     schematic_receiver(ROOT / "cells/receiver.spice", folder / "receiver_schematic.spice")
     lines = [
-        "* model parameters: receiver with the schematic rgc, at one operating point",
+        "* model parameters: receiver on the schematic leaves, at one operating point",
         f".include {header}",
         f".include {netlist}",
-        f".include {folder / 'rgc_schematic.spice'}",
+        *copies,
         f".include {folder / 'receiver_schematic.spice'}",
         f".include {ROOT / 'benches/include/frontend.sp'}",
         f".include {ROOT / 'benches/include/midcode.sp'}",
@@ -296,21 +310,33 @@ def run_ngspice(deck_text, folder, name):
     return log
 
 
-def core_wiring(netlist):
-    """Wiring capacitance on each net of the extracted core, coupling counted as to ground."""
-    text = pathlib.Path(netlist).read_text()
-    match = re.search(r"^\.subckt rgc .*?^\.ends", text, flags=re.M | re.S)
-    if not match:
+def drawn_wiring(netlist, source):
+    """Extracted wiring capacitance by net of receiver_open, coupling counted as to ground.
+
+    A port's capacitance goes to the receiver net on that pin, an inner net's to
+    INSTANCE.NET. Cells without capacitors (the schematic ones) add nothing.
+    """
+    cells = {}
+    for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends", pathlib.Path(netlist).read_text(),
+                             flags=re.M | re.S):
+        cells[match.group(1)] = (match.group(2).split(), match.group(3))
+    if "rgc" not in cells:
         raise BlockRunError(f"{netlist}: no subcircuit rgc")
-    wiring = {net: 0.0 for net in CORE_NETS}
-    for line in match.group(0).splitlines():
+    wiring = {}
+    for line in receiver_body(source)[1:-1]:
         fields = line.split()
-        if len(fields) < 4 or not fields[0].lower().startswith("c"):
+        if not fields or not fields[0].startswith("x") or fields[-1] not in cells:
             continue
-        value = spice_number(fields[3])
-        for net in fields[1:3]:
-            if net in wiring:
-                wiring[net] += value
+        ports, body = cells[fields[-1]]
+        nets = dict(zip(ports, fields[1:-1]))
+        for element in body.splitlines():
+            parts = element.split()
+            if len(parts) < 4 or not parts[0].lower().startswith("c"):
+                continue
+            value = spice_number(parts[3])
+            for net in parts[1:3]:
+                name = nets.get(net, f"{fields[0]}.{net}")
+                wiring[name] = wiring.get(name, 0.0) + value
     return wiring
 
 

@@ -120,10 +120,10 @@ class Receiver:
 
 
 def from_blocks(figures, wiring, loads, noise_figures=None):
-    """Builds the chain from the operating point, the core's extracted wiring and the wire loads.
+    """Builds the chain from the operating point, the drawn cells' extracted wiring and the wire loads.
 
-    figures: block-run figures (model.blocks.probes names); wiring: extracted capacitance
-    of the core's nets; loads: the estimated wire loads of receiver.spice by net.
+    figures: block-run figures (model.blocks.probes names); wiring: extracted capacitance by
+    receiver net (model.blocks.drawn_wiring); loads: the estimated wire loads of receiver.spice by net.
     """
     device = {name: blocks.device(figures, name) for name in blocks.DEVICES}
     m1, m2, m3, m4, m5, m6 = (device[f"m{index}"] for index in range(1, 7))
@@ -141,8 +141,8 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
     dac_c = sum(figures[f"dac{bit}.capbd"] + figures[f"dac{bit}.cgdo"] for bit in range(6))
 
     # buffer: follower into sink, comparator input pair and the next stage
-    buffer_load = (OUTPUT_LOAD + loads.get("outp", 0.0) + follower.c_sb + follower_sink.c_db
-                   + follower_sink.c_gd + comparator.c_gg)
+    buffer_load = (OUTPUT_LOAD + loads.get("outp", 0.0) + wiring.get("outp", 0.0)
+                   + follower.c_sb + follower_sink.c_db + follower_sink.c_gd + comparator.c_gg)
     buffer = Buffer(
         gm=follower.gm, gmb=follower.gmb, g_out=follower.gds + follower_sink.gds,
         c_gs=follower.c_gs, c_out=buffer_load, sink_gm=follower_sink.gm,
@@ -151,8 +151,9 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
 
     # post-amplifier output node
     r_out = parallel(r_load, 1.0 / pair.gds)
-    c_pa = (pair.c_db + pair.c_gd + figures["r_load.c_end0"] + loads.get("pa_p", 0.0) + dac_c
-            + device["band_cap"].c_gg + follower.c_gd + follower.c_gb + follower.c_gs * (1.0 - buffer_gain))
+    c_pa = (pair.c_db + pair.c_gd + figures["r_load.c_end0"] + loads.get("pa_p", 0.0) + wiring.get("pa_p", 0.0)
+            + dac_c + device["band_cap"].c_gg + follower.c_gd + follower.c_gb
+            + follower.c_gs * (1.0 - buffer_gain))
     postamp = PostAmplifier(gm=pair.gm, r_load=r_load, r_out=r_out, c_out=c_pa,
                             r_avg=r_avg, c_avg=figures["c_avg"])
     postamp_gain = pair.gm * r_out
@@ -160,12 +161,12 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
     # `out`: M5's drain, M6's and the clamp's sources, the bleed, the pair's gate and R_avg
     c_out = (m5.c_db + m6.c_sb + clamp.c_sb + bleed.c_db + bleed.c_gd
              + pair.c_gd * (1.0 + postamp_gain / 2) + pair.c_gs / 2 + pair.c_gb
-             + figures["r_avg.c_end1"] + loads.get("rgc_out", 0.0) + wiring["out"])
+             + figures["r_avg.c_end1"] + loads.get("rgc_out", 0.0) + wiring["rgc_out"])
     c_in = (m5.c_sb + m5.c_gb + m1.c_gg + m2.c_gg + sink.c_db + sink.c_gd
             + loads.get("in", 0.0) + wiring["in"])
     c_boost = (figures["c_boost"] + m3.c_db + m3.c_gd + m4.c_db + m4.c_gd + clamp.c_gd + clamp.c_gb
                + wiring["boost"] + wiring["gate5"] + loads.get("gate5", 0.0))
-    c_gate6 = m6.c_gd + m6.c_gb + figures["r_g.c_end0"] + wiring["gate6"]
+    c_gate6 = m6.c_gd + m6.c_gb + figures["r_g.c_end0"] + wiring["xrgc.gate6"]
 
     rgc = Rgc(
         gm1=m1.gm, gm2=m2.gm, gm3=m3.gm, gm4=m4.gm, gm5=m5.gm, gm6=m6.gm,

@@ -30,7 +30,7 @@ def main():
     header = pathlib.Path(blocks.environment("SIGNOFF_HEADER")).resolve()
     netlist = pathlib.Path(blocks.environment("SIGNOFF_NETLIST")).resolve()
     loads = blocks.wire_loads(blocks.ROOT / "cells/receiver.spice")
-    wiring = blocks.core_wiring(netlist)
+    wiring = blocks.drawn_wiring(netlist, blocks.ROOT / "cells/receiver.spice")
     expected = list(blocks.probes()) + ["transistor_rin"]
 
     rows = []

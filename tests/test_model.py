@@ -290,30 +290,46 @@ def test_spice_numbers():
         blocks.spice_number("abc")
 
 
-# wiring of the core by net, coupling counted on both of its nets
-def test_core_wiring():
-    wiring = blocks.core_wiring(CASES / "extracted.spice")
+# wiring of the drawn cells by receiver net, coupling counted on both of its nets
+def test_drawn_wiring():
+    wiring = blocks.drawn_wiring(CASES / "extracted.spice", CASES / "receiver_open.spice")
     assert wiring["in"] == pytest.approx(5e-15)
-    assert wiring["out"] == pytest.approx(3e-15 + 2e-15)
+    assert wiring["rgc_out"] == pytest.approx(3e-15 + 2e-15 + 4e-15)
     assert wiring["boost"] == pytest.approx(2e-15)
-    assert wiring["gate6"] == 0.0
+    assert wiring["xrgc.gate6"] == pytest.approx(1.5e-15)
+    assert wiring["outp"] == pytest.approx(6e-15)
+    assert "gate5" not in wiring
 
 
-def test_core_wiring_needs_the_core():
+def test_drawn_wiring_needs_the_core():
     with pytest.raises(blocks.BlockRunError):
-        blocks.core_wiring(CASES / "no_core.spice")
+        blocks.drawn_wiring(CASES / "no_core.spice", CASES / "receiver_open.spice")
 
 
-def test_schematic_core_rename_and_widen(tmp_path):
+def test_schematic_copy_rename_and_widen(tmp_path):
     source = tmp_path / "rgc.spice"
     source.write_text(".subckt rgc vdd vss in out\nXM1 a in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=27 nf=3\n.ends\n")
     target = tmp_path / "copy.spice"
-    blocks.schematic_core(source, target, {"xm1": 2.0})
+    blocks.schematic_copy(source, target, "rgc", {"xm1": 2.0})
     text = target.read_text()
     assert ".subckt rgc_schematic " in text
     assert " W=54 " in text
     with pytest.raises(blocks.BlockRunError):
-        blocks.schematic_core(source, target, {"xm9": 2.0})
+        blocks.schematic_copy(source, target, "rgc", {"xm9": 2.0})
+    with pytest.raises(blocks.BlockRunError):
+        blocks.schematic_copy(source, target, "postamp")
+
+
+# every leaf instance of receiver_open points at its schematic copy
+def test_schematic_receiver(tmp_path):
+    target = tmp_path / "receiver.spice"
+    blocks.schematic_receiver(blocks.ROOT / "cells/receiver.spice", target)
+    text = target.read_text()
+    assert text.startswith(".subckt receiver_schematic ")
+    for cell in blocks.LEAVES:
+        assert f" {cell}_schematic\n" in text
+    with pytest.raises(blocks.BlockRunError):
+        blocks.schematic_receiver(CASES / "receiver_open.spice", target)
 
 
 def noisy_chain():
