@@ -1,20 +1,13 @@
-* comparator offset and decision time, straight and with the inputs crossed
-.include $ROOT/cells/receiver.spice
-.include $ROOT/benches/include/frontend.sp
-.include $ROOT/benches/include/midcode.sp
-
-* dark receiver at mid-code, for the buffer's output common mode at this corner
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision receiver
-vsupply vdd 0 {vdd}
-rsettle settle vss 1k
-ipd pd vss dc 0
+* comparator bench, second deck: offset and decision time of the comparator alone, straight and crossed
 
 xcomparator vdd vss inp inn clk crossed out comparator
+vsupply vdd 0 {vdd}
+vground vss 0 0
 vswap crossed vss 0
 
-* each pin -5 mV to +5 mV about that common mode over 0.5 us, so inp - inn moves
-* 0.4 mV a clock cycle
-vcommon common 0 dc 0
+* Each pin runs -5 mV to +5 mV about the common mode from the first deck over 0.5 us,
+* so inp - inn moves 0.4 mV a clock cycle.
+vcommon common 0 dc {common_mode}
 vinp sourcep common pwl(0 -5m 0.5u 5m)
 vinn sourcen common pwl(0 5m 0.5u -5m)
 rinp sourcep inp 1k
@@ -30,10 +23,6 @@ cout out 0 10f
 
 .control
 set num_threads=1
-op
-let common_mode = (v(outp) + v(outn)) / 2
-echo "common_mode_v = $&common_mode"
-alter vcommon dc=$&common_mode
 save vdd inp inn clk out
 
 * The default reltol of 1e-3 gives about 1 mV of false hysteresis at the flip.

@@ -13,20 +13,26 @@ if not root.is_dir():
 seconds = collections.defaultdict(float)
 runs = collections.Counter()
 unfinished = collections.Counter()
-for log in sorted(root.glob("**/run.log")):
-    parts = log.relative_to(root).parts
-    if "spec" not in parts[:-3]:
-        continue
 
-    # spec/BENCH/RUN/run.log, or faults/FAULT/run/spec/BENCH/RUN/run.log
-    spec = len(parts) - 4
-    bench = parts[spec + 1]
+# spec/BENCH/RUN/, or faults/FAULT/run/spec/BENCH/RUN/. A plain deck leaves its ngspice log
+# there as run.log, and a command bench one log for each ngspice run of its own.
+logs = collections.defaultdict(list)
+for log in sorted(root.glob("**/*.log")):
+    if log.parent.parent.parent.name != "spec":
+        continue
+    text = log.read_text(errors="replace")
+    if log.name == "run.log" or re.search(r"^Circuit: ", text, re.M):
+        logs[log.parent].append(text)
+
+for folder, texts in sorted(logs.items()):
+    parts = folder.relative_to(root).parts
+    bench = parts[-2]
     if parts[0] == "faults":
         bench = f"{bench} ({parts[1]})"
     runs[bench] += 1
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"))
-    if found:
-        seconds[bench] += float(found[-1])
+    found = [re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text) for text in texts]
+    if all(found):
+        seconds[bench] += sum(float(times[-1]) for times in found)
     else:
         unfinished[bench] += 1
 

@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+"""Comparator bench: one operating point of the dark receiver for the buffer's output common
+mode, then the comparator alone in the transient, fed at that common mode.
+
+Run by signoff as a command bench from the project's root. Leaves that $SIGNOFF_NETLIST does
+not define come from their schematics in build/xschem.
+"""
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from lumen import comparator  # noqa: E402
+from model import blocks  # noqa: E402
+
+BENCHES = blocks.ROOT / "benches"
+
+
+def main():
+    folder = pathlib.Path(blocks.environment("SIGNOFF_DIR")).resolve()
+    header = pathlib.Path(blocks.environment("SIGNOFF_HEADER")).resolve()
+    netlist = pathlib.Path(blocks.environment("SIGNOFF_NETLIST")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # dark receiver, operating point only
+    schematics = []
+    for leaf in comparator.missing_leaves(netlist.read_text(), blocks.LEAVES):
+        path = blocks.ROOT / "build/xschem" / f"{leaf}.spice"
+        if not path.is_file():
+            raise blocks.BlockRunError(f"no netlist of {leaf}: neither in {netlist} nor at {path}")
+        schematics.append(path)
+    deck = comparator.compose((BENCHES / "comparator_op.sp").read_text(), blocks.ROOT,
+                              [header, netlist, *schematics])
+    log = blocks.run_ngspice(deck, folder, "operating_point")
+    comparator.check_measures(log)
+    comparator.check_operating_point(log)
+    common_mode = blocks.read_figures(log, [comparator.COMMON_MODE])[comparator.COMMON_MODE]
+
+    # comparator alone, straight then crossed
+    deck = comparator.compose((BENCHES / "comparator.sp").read_text(), blocks.ROOT, [header, netlist],
+                              {"common_mode": common_mode})
+    log = blocks.run_ngspice(deck, folder, "transient")
+    comparator.check_measures(log)
+    figures = blocks.read_figures(log, comparator.FIGURES)
+
+    print(f"{comparator.COMMON_MODE} = {common_mode:.6g}")
+    for name in comparator.FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.BlockRunError, ValueError, OSError) as error:
+        print(f"comparator: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,47 @@
+"""Comparator bench decks: the receiver's operating point first, then the comparator alone."""
+
+import re
+
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.M | re.I)
+COMMON_MODE = "common_mode_v"
+FIGURES = ("offset_mv", "decision_ns", "swapped_offset_mv", "chopped_offset_mv")
+
+
+def defined_cells(netlist):
+    """Names of the subcircuits that a netlist text defines, in lower case."""
+    return {name.lower() for name in SUBCIRCUIT.findall(netlist)}
+
+
+def missing_leaves(netlist, leaves):
+    """The leaves that the netlist text does not define, in the order given."""
+    defined = defined_cells(netlist)
+    return [leaf for leaf in leaves if leaf.lower() not in defined]
+
+
+def compose(template, root, includes, parameters=None):
+    """A deck from a template: its title, the includes, parameters, then the rest of it.
+
+    $ROOT in the template becomes the project's root, as signoff does for plain decks.
+    """
+    if "\n" not in template or not template.startswith("*"):
+        raise ValueError("a deck template starts with a title line")
+    title, body = template.split("\n", 1)
+    lines = [title]
+    lines += [f".include {path}" for path in includes]
+    lines += [f".param {name}={value:.9g}" for name, value in (parameters or {}).items()]
+    lines.append(body.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+def check_measures(log):
+    """A failed meas keeps the value that its name held before, so any failure voids the run."""
+    failed = re.findall(r"^\s*(?:Error: measure\s+(\S+)|meas\w*\s+\w+\s+(\S+).*failed!)", log, re.M | re.I)
+    if failed:
+        names = sorted({first or second for first, second in failed})
+        raise ValueError(f"measure failed: {', '.join(names)}")
+
+
+def check_operating_point(log):
+    """ngspice falls back to a transient when the operating point fails, which can leave latches unsettled."""
+    if re.search(r"^\s*Transient op started", log, re.M):
+        raise ValueError("the operating point converged only through ngspice's transient fallback")
