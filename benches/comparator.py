@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Comparator bench: one operating point of the dark receiver for the buffer's output common
-mode, then the comparator alone in the transient, fed at that common mode.
-
-Run by signoff as a command bench from the project's root. Leaves that $SIGNOFF_NETLIST does
-not define come from their schematics in build/xschem.
-"""
+"""Comparator bench: the dark receiver's common mode from an operating point, then the comparator alone."""
 
 import pathlib
 import sys
@@ -23,7 +18,7 @@ def main():
     netlist = pathlib.Path(blocks.environment("SIGNOFF_NETLIST")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # dark receiver, operating point only
+    # dark receiver, operating point only; leaves that the netlist lacks come from their schematics
     schematics = []
     for leaf in comparator.missing_leaves(netlist.read_text(), blocks.LEAVES):
         path = blocks.ROOT / "build/xschem" / f"{leaf}.spice"
