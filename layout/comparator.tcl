@@ -75,7 +75,7 @@ proc centre_y {type w edge side} {
     expr {$side eq "bottom" ? $edge + $half : $edge - $half}
 }
 
-# strip k to the guard ring bar on side (top or bottom) through metal2; the bar carries the supply
+# supply hop from strip k to its guard ring bar, through metal2
 proc hop {name k side} {
     set x [sx $name $k]
     set y [field $name y]
@@ -87,14 +87,14 @@ proc hop {name k side} {
     vwire metal2 $x $from $to 0.26
 }
 
-# strip k of a device whose supply hop leaves from side: the end of the strip away from it
+# the end of a strip away from its supply hop
 proc far_end {name side} {
     set reach [expr {[field $name w] / 2.0 - 0.2}]
     expr {[field $name y] + ($side eq "top" ? -$reach : $reach)}
 }
 
-# metal3 riser from a strip at height y to a metal2 track at height to; shift moves the
-# riser off the strip where the strip is too short to keep it clear of the supply hop
+# Metal3 riser from a strip to a metal2 track. A shift moves it off a strip that is too
+# short to keep it clear of the supply hop.
 proc riser {x y to {shift 0}} {
     via via1 $x $y 0.26 0.32
     set column [expr {$x + $shift}]
@@ -105,14 +105,15 @@ proc riser {x y to {shift 0}} {
     return $column
 }
 
-# an unused poly contact of a single finger, padded to the least metal1 area
+# A lone poly contact of the generator is under the least metal1 area, so an unused one
+# is padded.
 proc fill_pad {name side} {
     set x [field $name x]
     set y [pad_y $name $side]
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
 }
 
-# gate strap on one side: metal1 over every poly contact there, stretched to reach
+# gate strap over every poly contact on one side, stretched to reach
 proc strap {name side {reach {}}} {
     set xs {}
     for {set k 0} {$k < [field $name nf]} {incr k} {
@@ -132,7 +133,7 @@ proc join_gates {name side} {
     return $x
 }
 
-# m1 strap between a guard ring bar and a supply rail edge
+# metal1 from a guard ring bar to a supply rail
 proc tie {name side rail} {
     set x [field $name x]
     set half [expr {[ring_x $name 1] - $x - 0.25}]
@@ -154,7 +155,7 @@ set nd_edge -0.6
 set pd_edge -7.9
 
 # Channel tracks between the latch rows. The latch nodes run between two vss shields so
-# that each sees the same neighbours: clkb beside one of them alone gave 4 mV of offset.
+# that both see the same neighbours, because clkb beside one of them gave 4 mV of offset.
 set clkb_y 7.9
 set shield_low_y 8.7
 set latchp_y 9.5
@@ -163,7 +164,7 @@ set shield_high_y 11.1
 set drain_y 11.9
 set buffer_y 12.7
 
-# tracks over the input pair and, in metal4, across the whole cell
+# tracks at the input pair, and metal4 lines across the cell
 set pair_y 36.6
 set tail_y 42.6
 set drainp_y 30.6
@@ -253,7 +254,7 @@ proc latch_half {side} {
     vwire metal1 [field $rl x] [pad_y $rl top] $clkb_y 0.26
     via via1 [field $rl x] $clkb_y 0.26 0.32
 
-    # buffer inverter, NMOS; its output goes on down to the SR latch
+    # latch buffer, NMOS
     device $bn sky130_fd_pr__nfet_01v8 [expr {$side * 8.46}] [centre_y n 0.5 $row_n_edge bottom] 0.5 0.15 1 viagb 100
     hop $bn [inner $bn $side] bottom
     set buffer_x [riser [sx $bn [outer $bn $side]] [field $bn y] $buffer_y [expr {$side * 0.25}]]
@@ -265,7 +266,7 @@ proc latch_half {side} {
 
     foreach name [list $nx $rd $rl $bn] {tie $name bottom $vss_top}
 
-    # cross-coupled PMOS: sources on the pair's drain, drains on the latch node
+    # cross-coupled PMOS
     device $px sky130_fd_pr__pfet_01v8 [expr {$side * 3.5}] [centre_y p 8 $row_p_edge top] 8 0.15 6 viagt 100
     if {$side > 0} {flip $px}
     set low [expr {[field $px y] - 2.0}]
@@ -288,7 +289,7 @@ proc latch_half {side} {
     lappend drain_span $drain_x
     hwire metal2 $drain_y {*}$drain_span
 
-    # buffer inverter, PMOS
+    # latch buffer, PMOS
     device $bp sky130_fd_pr__pfet_01v8 [expr {$side * 7.07}] [centre_y p 1 $row_p_edge top] 1 0.15 1 viagt 100
     hop $bp [inner $bp $side] top
     set x [riser [sx $bp [outer $bp $side]] [far_end $bp top] $buffer_y]
@@ -301,7 +302,7 @@ proc latch_half {side} {
 
     foreach name [list $px $bp] {tie $name top $vdd_bottom}
 
-    # swap switches: drains on the pair's gate, sources on the inputs in metal4
+    # swap switches
     set column [expr {$side * $gate_x}]
     set switch_y [centre_y n 6 $row_n_edge bottom]
     set drain_track [expr {$switch_y + 1.8}]
@@ -351,9 +352,9 @@ tie mtail top $vdd_bottom
 # one well for the latch's PMOS row and the input pair
 rect nwell -8.3 12.5 8.3 25.6
 
-# Input pair: 24 fingers of 20 um in pairs that share a drain, in the order A B B A A B B A
-# A B B A (A for Minp), so both devices have their centroid on the axis; a dummy finger at
-# each end with gate, source and drain on the tail
+# Input pair. Its 24 fingers of 20 um share drains in pairs ordered A B B A A B B A A B B A
+# (A for Minp), so both devices have their centroid on the axis. A dummy finger at each end
+# has gate, source and drain on the tail.
 device pair sky130_fd_pr__pfet_01v8_lvt 0 $pair_y 20 1 26 viagl 100 viagr 100
 set order {A B B A A B B A A B B A}
 set tail_strips {0 26}
@@ -389,8 +390,8 @@ foreach y [list $inp_y $inn_y $swap_y $swapb_y] {
     hwire metal4 $y [expr {$left + 0.3}] [expr {$right - 0.3}] 0.4
 }
 
-# Logic under the vss rail: NMOS hang from it, PMOS stand on the lower vdd rail, and the
-# gates of each column join across the channel between them.
+# Logic under the vss rail. The NMOS hang from it, the PMOS stand on the lower vdd rail,
+# and the gates of each column join across the channel between them.
 set q_y -4.9
 set qb_y -5.7
 set control_y -6.5
