@@ -49,11 +49,13 @@ DEVICE_PARAMETERS = (
 # trim DAC switches on the post-amplifier's positive output, one per bit
 DAC_SWITCHES = [f"xtrimdac.xmsp{bit}" for bit in range(6)]
 
+# resistors as their units in series, from the r0 end of the first to the r1 end of the last;
+# a kit's fixed-width resistor is probed at the generic one inside it (x0)
 RESISTORS = {
-    "r_g": "xrgc.xrg.x0",
-    "r_load": "xpostamp.xrlp",
-    "r_avg": "xpostamp.xravg",
-    "r_vcp": "xrgc_filter.xrfilt_vcp",
+    "r_g": ("xrgc.xrg.x0",),
+    "r_load": ("xpostamp.xrlp1.x0", "xpostamp.xrlp2.x0"),
+    "r_avg": tuple(f"xpostamp.xravg{unit}.x0" for unit in range(1, 5)),
+    "r_vcp": ("xrgc_filter.xrfilt_vcp",),
 }
 
 NODES = {
@@ -89,14 +91,15 @@ def probe(path, model, parameter):
     return f"@m.xdut.{path}.msky130_fd_pr__{model}[{parameter}]"
 
 
-def resistor_probes(name, path):
-    """Head and body resistance and the two halves of the substrate capacitance."""
-    base = f"xdut.{path}"
+def resistor_probes(name, units):
+    """Head and body resistance summed over the units, and the substrate capacitance at the
+    two ends of the chain (the first unit's r0 half and the last unit's r1 half)."""
+    bases = [f"xdut.{unit}" for unit in units]
     return {
-        f"{name}.r_head": f"@r.{base}.rhead[resistance]",
-        f"{name}.r_body": f"@r.{base}.rbody[resistance]",
-        f"{name}.c_end0": f"@c.{base}.xc0.c0[capacitance]",
-        f"{name}.c_end1": f"@c.{base}.xc1.c0[capacitance]",
+        f"{name}.r_head": " + ".join(f"@r.{base}.rhead[resistance]" for base in bases),
+        f"{name}.r_body": " + ".join(f"@r.{base}.rbody[resistance]" for base in bases),
+        f"{name}.c_end0": f"@c.{bases[0]}.xc0.c0[capacitance]",
+        f"{name}.c_end1": f"@c.{bases[-1]}.xc1.c0[capacitance]",
     }
 
 
@@ -108,8 +111,8 @@ def probes():
     for bit, path in enumerate(DAC_SWITCHES):
         found[f"dac{bit}.capbd"] = probe(path, "nfet_01v8", "capbd")
         found[f"dac{bit}.cgdo"] = probe(path, "nfet_01v8", "cgdo")
-    for name, path in RESISTORS.items():
-        found.update(resistor_probes(name, path))
+    for name, units in RESISTORS.items():
+        found.update(resistor_probes(name, units))
     found["c_boost"] = "@c.xdut.xrgc.xcc.c1[capacitance]"
     found["c_avg"] = "@c.xdut.xpostamp.xcavg.c1[capacitance]"
     found["c_vcp"] = "@c.xdut.xrgc_filter.xcfilt_vcp.c1[capacitance]"
@@ -201,8 +204,8 @@ def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
     return "\n".join(lines) + "\n"
 
 
-def instance_parameters(path):
-    """Size parameters of a schematic device, from its cell's xschem netlist."""
+def instance_line(path):
+    """(kit model, size parameters) of a schematic device, from its cell's xschem netlist."""
     cell, instance = path.split(".")
     source = ROOT / "build/xschem" / f"{cell[1:]}.spice"
     joined = []
@@ -217,13 +220,27 @@ def instance_parameters(path):
             model = next((i for i, field in enumerate(fields) if field.startswith("sky130_fd_pr__")), None)
             if model is None:
                 break
-            return " ".join(fields[model + 1:])
+            return fields[model], " ".join(fields[model + 1:])
     raise BlockRunError(f"{source}: no device {instance}")
 
 
+def instance_parameters(path):
+    """Size parameters of a schematic device, from its cell's xschem netlist."""
+    return instance_line(path)[1]
+
+
 def device_size(path):
-    """(W, L, copies) in um of a schematic device."""
-    values = dict(re.findall(r"\b(W|L|mult)=([0-9.]+)\b", instance_parameters(path)))
+    """(W, L, copies) in um of a schematic device; for a resistor's units in series (a tuple
+    of RESISTORS), the width and copies of the first unit and the length of them all."""
+    if not isinstance(path, str):
+        sizes = [device_size(unit) for unit in path]
+        return sizes[0][0], sum(size[1] for size in sizes), sizes[0][2]
+    model, parameters = instance_line(path.removesuffix(".x0"))
+    values = dict(re.findall(r"\b(W|L|mult)=([0-9.]+)\b", parameters))
+    # the kit's fixed-width resistors carry their width in the model's name
+    fixed = re.search(r"_(\d+)p(\d+)$", model)
+    if "W" not in values and fixed:
+        values["W"] = f"{fixed.group(1)}.{fixed.group(2)}"
     if "W" not in values or "L" not in values:
         raise BlockRunError(f"no W and L for {path}")
     return float(values["W"]), float(values["L"]), float(values.get("mult", 1))
