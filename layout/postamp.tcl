@@ -32,6 +32,8 @@ proc post {x y} {
 # Floorplan. C_avg fills the lower part over the tail and R_avg. Above it the band holds,
 # from the left, the settle switch, the loads, the pair and the band-limit capacitors,
 # placed by their generated widths, so the outputs stay short and clear of the MIM.
+# The generator spaces resistor stripes 0.48 um apart, puts the fingers of the L = 0.5 um pair
+# on a 0.79 um pitch, and draws guard ring metal 0.265 um inside each device's edge.
 set left 0.0
 set bottom 0.0
 set top 74.4
