@@ -39,8 +39,8 @@ set num_threads=1
 
 op
 let in_v = v(rgc_out)
-let out_v = v(pa_p)
-let out_n_v = v(pa_n)
+let outp_v = v(pa_p)
+let outn_v = v(pa_n)
 
 ac lin 1 20meg 20meg
 let gain = mag(v(pa_p) - v(pa_n)) / mag(v(rgc_out))
@@ -50,8 +50,8 @@ if gain <= 0
 end
 echo "gain = $&gain"
 echo "in_v = $&op1.in_v"
-echo "outp_v = $&op1.out_v"
-echo "outn_v = $&op1.out_n_v"
+echo "outp_v = $&op1.outp_v"
+echo "outn_v = $&op1.outn_v"
 rusage time
 .endc
 .end
