@@ -11,15 +11,15 @@ C {opin.sym} -1300 -320 0 0 {name=p4 lab=outp}
 C {opin.sym} -1300 -280 0 0 {name=p5 lab=outn}
 C {ipin.sym} -1400 -240 0 0 {name=p6 lab=ntail}
 C {ipin.sym} -1400 -200 0 0 {name=p7 lab=settle}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -320 0 0 {name=RLp1 L=4.13 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -440 0 0 {name=RLp2 L=4.13 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 -320 0 0 {name=RLn1 L=4.13 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_1p41.sym} 500 -440 0 0 {name=RLn2 L=4.13 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -320 0 0 {name=RLp1 L=9.5 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -440 0 0 {name=RLp2 L=9.5 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 -320 0 0 {name=RLn1 L=9.5 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 500 -440 0 0 {name=RLn2 L=9.5 model=res_high_po_2p85 spiceprefix=X mult=1}
 T {2.4 k each: gain near 6.3,
 outputs near 1.40 V at tt.
-Two 1.41 um units in series, so that
+Two 2.85 um units in series, so that
 the layout can interleave them;
-L holds 2458 ohm with both heads} 40 -560 0 0 0.2 0.2 {}
+L holds 2448 ohm with both heads} 40 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=Min W=100 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -120 0 0 {name=Mref W=100 L=0.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, because nfet_01v8 of this size

@@ -42,10 +42,10 @@ set vdd_y 74.0
 set band_left 8.6
 
 # loads
-set load_device sky130_fd_pr__res_high_po_1p41
-set load_width 1.41
-set load_length 4.13
-set yl 67.5
+set load_device sky130_fd_pr__res_high_po_2p85
+set load_width 2.85
+set load_length 9.5
+set yl 64.75
 set lw [lindex [place loads $load_device 0 $yl l $load_length nx 6 viagl 100 viagr 100] 0]
 set xl [expr {$band_left + 0.4 + $lw / 2.0}]
 recentre loads $xl $yl
