@@ -30,7 +30,8 @@ DEVICES = {
     "vcp_diode": ("xbias.xmcp4", "pfet_01v8_lvt"),
     "vcp_top": ("xbias.xmcp2", "pfet_01v8_lvt"),
     "dac_half": ("xtrimdac.xmhalf", "nfet_01v8"),
-    **{f"dac_unit{bit}": (f"xtrimdac.xmu{bit}", "nfet_01v8") for bit in range(6)},
+    # one unit of each bit; the noise model counts 2**bit of them
+    **{f"dac_unit{bit}": (f"xtrimdac.xmu{bit}_0", "nfet_01v8") for bit in range(6)},
 }
 
 # devices whose drain noise the model carries, measured alone at their own bias

@@ -83,7 +83,7 @@ def output_density(receiver, frequency, temperature):
     # post-amplifier and trim DAC: currents into the two output nodes
     node = abs(postamp.r_out / (1 + s * postamp.r_out * postamp.c_out) * buffer.gain(s)) ** 2
     densities["post-amplifier"] = 2 * (drain("pair") + four_kt / postamp.r_load) * node
-    dac = drain("dac_half") + sum(drain(f"dac_unit{bit}") for bit in range(6))
+    dac = drain("dac_half") + sum(2 ** bit * drain(f"dac_unit{bit}") for bit in range(6))
     densities["trim DAC"] = dac * node
 
     # followers and their sinks, referred to each output
