@@ -27,7 +27,7 @@ set pitch_x 11.0
 set pitch_y 2.0
 
 # m2 track of each net over every column, offset from the column centre
-array set track {nbias -3.5 h -2.5 0 -1.5 1 -0.5 2 0.5 3 1.5 4 2.5 5 3.5}
+array set track {h -3.0 0 -2.0 1 -1.0 nbias 0.0 2 1.0 3 2.0 4 3.0 5 4.0}
 
 proc column_x {c} {
     global pitch_x
@@ -45,11 +45,20 @@ proc slot {r c} {
     return [lindex $map [expr {($rows - 1 - $r) * $columns + $c}]]
 }
 
-# A long unit with its gate contact on top only, so the source and drain reach the tap
-# below on li. The generator centres its box, which puts the gate 0.155 um below it.
+# A long unit without the generator's gate contacts, which would run the whole 10 um
+# length and add about 2 fF to nbias per unit. A small poly tab takes the contact instead.
 proc unit {name l x y} {
-    place $name sky130_fd_pr__nfet_01v8 $x [expr {$y + 0.155}] \
-        w 0.5 l $l nf 1 guard 0 topc 1 botc 0
+    place $name sky130_fd_pr__nfet_01v8 $x $y w 0.5 l $l nf 1 guard 0 topc 0 botc 0
+}
+
+# gate contact on a tab above the gate, with a metal1 pad reaching the via at x
+proc gate_tab {x y} {
+    set tab [expr {$x - 0.45}]
+    rect poly [expr {$tab - 0.25}] [expr {$y + 0.25}] [expr {$tab + 0.25}] [expr {$y + 0.69}]
+    rect polycont [expr {$tab - 0.085}] [expr {$y + 0.44}] [expr {$tab + 0.085}] [expr {$y + 0.61}]
+    rect locali [expr {$tab - 0.085}] [expr {$y + 0.36}] [expr {$tab + 0.085}] [expr {$y + 0.69}]
+    rect viali [expr {$tab - 0.085}] [expr {$y + 0.44}] [expr {$tab + 0.085}] [expr {$y + 0.61}]
+    rect metal1 [expr {$tab - 0.16}] [expr {$y + 0.365}] [expr {$x + 0.16}] [expr {$y + 0.685}]
 }
 
 # source or drain column down to the tap strip below
@@ -100,10 +109,11 @@ for {set r 0} {$r < $rows} {incr r} {
             set gate_columns [list $c]
         }
         to_tap $source $y
+        foreach column $gate_columns {gate_tab [column_x $column] $y}
         if {$bit eq "D"} {
             # dummy: source, drain and gate on vss
             to_tap $drain $y
-            rect metal1 [expr {$x - 4.0}] [expr {$y + 0.41}] [expr {$x + 4.0}] [expr {$y + 1.0}]
+            rect metal1 [expr {$x - 0.61}] [expr {$y + 0.5}] [expr {$x + 0.16}] [expr {$y + 1.0}]
             continue
         }
         # drain along a stub under the column's tracks to the bit's own track
