@@ -103,16 +103,16 @@ C {lab_pin.sym} -1130 90 0 1 {name=l36 lab=settle_n}
 C {lab_pin.sym} -1170 120 0 0 {name=l37 lab=settle}
 C {lab_pin.sym} -1130 150 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} -1130 120 0 1 {name=l39 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=Mbwp W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -120 0 0 {name=Mbwp W=4 L=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -150 0 1 {name=lMbwpd lab=vss}
 C {lab_pin.sym} 920 -90 0 1 {name=lMbwps lab=vss}
 C {lab_pin.sym} 880 -120 0 0 {name=lMbwpg lab=outp}
 C {lab_pin.sym} 920 -120 0 1 {name=lMbwpb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=Mbwn W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=Mbwn W=4 L=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=lMbwnd lab=vss}
 C {lab_pin.sym} 1220 -90 0 1 {name=lMbwns lab=vss}
 C {lab_pin.sym} 1180 -120 0 0 {name=lMbwng lab=outn}
 C {lab_pin.sym} 1220 -120 0 1 {name=lMbwnb lab=vss}
-T {gate capacitors, about 0.13 pF each in inversion:
+T {gate capacitors, about 0.09 pF each in inversion:
 with the loads they set the band edge,
 after the pair's noise} 860 -260 0 0 0.2 0.2 {}

@@ -156,14 +156,16 @@ via via1 $s3 [expr {$yl + $pad_mid}] 0.32 0.32
 
 # Band-limit gate capacitors in one column beside the pair, Mbwn below the output tracks
 # and Mbwp above them, so that neither track crosses the other's gate.
-set xb [expr {$xp + $pw / 2.0 + 3.555}]
+set bw_length 2.8
+set xb [expr {$xp + $pw / 2.0 + 1.555 + $bw_length / 2.0}]
+set strip [expr {$bw_length / 2.0 + 0.145}]
 foreach name {bwn bwp} track [list $outn_y $outp_y] side {-1 1} {
     set yb [expr {$track + $side * 2.275}]
-    set bw [lindex [place $name sky130_fd_pr__nfet_01v8 $xb $yb w 4 l 4 viagl 100 viagr 100] 0]
+    set bw [lindex [place $name sky130_fd_pr__nfet_01v8 $xb $yb w 4 l $bw_length viagl 100 viagr 100] 0]
     set bring [expr {$bw / 2.0 - 0.265}]
     via via1 $xb $track 0.32 0.26
-    hwire metal1 $yb [expr {$xb - $bring}] [expr {$xb - 2.145}] 0.6
-    hwire metal1 $yb [expr {$xb + 2.145}] [expr {$xb + $bring}] 0.6
+    hwire metal1 $yb [expr {$xb - $bring}] [expr {$xb - $strip}] 0.6
+    hwire metal1 $yb [expr {$xb + $strip}] [expr {$xb + $bring}] 0.6
     hwire metal1 $yb [expr {$xp + $pring}] [expr {$xb - $bring}] 0.6
 }
 

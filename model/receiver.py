@@ -161,12 +161,12 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
     # `out`: M5's drain, M6's and the clamp's sources, the bleed, the pair's gate and R_avg
     c_out = (m5.c_db + m6.c_sb + clamp.c_sb + bleed.c_db + bleed.c_gd
              + pair.c_gd * (1.0 + postamp_gain / 2) + pair.c_gs / 2 + pair.c_gb
-             + figures["r_avg.c_end1"] + loads.get("rgc_out", 0.0) + wiring["rgc_out"])
+             + figures["r_avg.c_end1"] + loads.get("rgc_out", 0.0) + wiring.get("rgc_out", 0.0))
     c_in = (m5.c_sb + m5.c_gb + m1.c_gg + m2.c_gg + sink.c_db + sink.c_gd
-            + loads.get("in", 0.0) + wiring["in"])
+            + loads.get("in", 0.0) + wiring.get("in", 0.0))
     c_boost = (figures["c_boost"] + m3.c_db + m3.c_gd + m4.c_db + m4.c_gd + clamp.c_gd + clamp.c_gb
-               + wiring["boost"] + wiring["gate5"] + loads.get("gate5", 0.0))
-    c_gate6 = m6.c_gd + m6.c_gb + figures["r_g.c_end0"] + wiring["xrgc.gate6"]
+               + wiring.get("boost", 0.0) + wiring.get("gate5", 0.0) + loads.get("gate5", 0.0))
+    c_gate6 = m6.c_gd + m6.c_gb + figures["r_g.c_end0"] + wiring.get("xrgc.gate6", 0.0)
 
     rgc = Rgc(
         gm1=m1.gm, gm2=m2.gm, gm3=m3.gm, gm4=m4.gm, gm5=m5.gm, gm6=m6.gm,
