@@ -30,25 +30,25 @@ C {lab_pin.sym} 380 -100 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 420 -130 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {pbias unit, 10 uA, L=1 for bleed noise} 460 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Mnleg W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Mnleg W=4 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 0 {name=l13 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 780 -100 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 820 -130 0 0 {name=l15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 -100 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {four pbias units, 40 uA drives the nbias line} 860 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Mndiode W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Mndiode W=2 L=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l17 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 780 100 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 820 130 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {four nbias units, keeps the bench pin off the line} 860 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=Mtleg W=8 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=Mtleg W=4 L=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -70 0 0 {name=l21 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1180 -100 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1220 -130 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 -100 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {two pbias units, 20 uA drives the tail line} 1260 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=Mtdiode W=16 L=1 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=Mtdiode W=8 L=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 0 {name=l25 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1180 100 0 0 {name=l26 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 1220 130 0 0 {name=l27 sig_type=std_logic lab=vss}
