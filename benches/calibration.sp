@@ -13,7 +13,7 @@ ipd pd vss dc 0
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.xopen.rgc_out) v(xdut.xopen.xpostamp.avg)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-tran 0.2n 1.65u 0 0.2n uic
+tran 0.2n 1.97u 0 0.2n uic
 let diff = v(outp) - v(outn)
 let threshold = v(vdd)[length(v(vdd)) - 1] / 2
 let average_error = v(xdut.xopen.xpostamp.avg) - v(xdut.xopen.rgc_out)

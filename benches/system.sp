@@ -12,11 +12,11 @@ rsupply supply vdd 0.5
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
-tran 50p 3.7u 0 50p uic
+tran 50p 4.0u 0 50p uic
 let threshold = v(vdd)[length(v(vdd)) - 1] / 2
 meas tran done_at when v(done)=$&threshold rise=1
 let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0) + v(half) / 2) / v(vdd)
-meas tran final_code find code at=1.6u
+meas tran final_code find code at=1.85u
 let done_us = done_at * 1e6
 echo "done_us = $&done_us"
 echo "code = $&final_code"

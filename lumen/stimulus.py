@@ -7,10 +7,10 @@ EYE_START = 20e-9
 EYE_WINDOW = (1.5e-6, 1.5e-6 + 2 * PERIOD_BITS * UNIT_INTERVAL)
 EYE_STOP = 2.52e-6
 
-# system: reset released at 220 ns, both searches done at 1.5 us, data from 1.6 us
-SYSTEM_START = 1.6e-6
-SYSTEM_WINDOW = (SYSTEM_START + 1.5e-6, 3.7e-6)
-SYSTEM_STOP = 3.7e-6
+# system: reset released at 220 ns, both searches done at 1.8 us, data from 1.9 us
+SYSTEM_START = 1.9e-6
+SYSTEM_WINDOW = (SYSTEM_START + 1.5e-6, 4.0e-6)
+SYSTEM_STOP = 4.0e-6
 
 
 def bit_count(start, stop):

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Start-up offset trim. After eight settling cycles we run two six-step
+// Start-up offset trim. After sixteen settling cycles we run two six-step
 // successive-approximation searches of the trim code, one trial and one compare
 // cycle per bit, the second with the comparator's inputs crossed (swap). Its own
 // offset then moves the two results by the same amount in opposite directions, so
@@ -18,7 +18,9 @@ module calibration (
     output logic       done
 );
 
-    localparam int SETTLE_CYCLES = 8;
+    // At ss_cold the bias lines and the RGC take about 550 ns from the supply ramp to settle,
+    // so eight cycles left the average lagging by up to 30 mV in mismatch samples.
+    localparam int SETTLE_CYCLES = 16;
 
     typedef enum logic [1:0] {
         SETTLING,
@@ -28,7 +30,7 @@ module calibration (
     } state_t;
 
     state_t     state;
-    logic [2:0] count;
+    logic [3:0] count;
     logic [2:0] bit_index;
     logic [5:0] first_code;
     logic       keep;
@@ -56,8 +58,8 @@ module calibration (
         end else begin
             case (state)
                 SETTLING: begin
-                    count <= count + 3'd1;
-                    if (count == 3'(SETTLE_CYCLES - 1)) begin
+                    count <= count + 4'd1;
+                    if (count == 4'(SETTLE_CYCLES - 1)) begin
                         settle <= 1'b0;
                         state  <= TRIAL;
                     end

@@ -6,11 +6,11 @@ module calibration_tb;
     localparam real PERIOD_NS     = 40.0;
     localparam real STEP_MV       = 1.55;
     localparam int  NOISE_UV      = 50;
-    localparam int  SETTLE_CYCLES = 8;
+    localparam int  SETTLE_CYCLES = 16;
     localparam int  STEPS         = 6;
     localparam int  SEARCHES      = 2;
     localparam int  DONE_EDGE     = SETTLE_CYCLES + 2 * STEPS * SEARCHES;
-    localparam int  RUN_CYCLES    = 48;
+    localparam int  RUN_CYCLES    = 56;
     localparam int  HOLD_CYCLES   = 4;
     localparam int  CYCLE_LIMIT   = 120000;
 

@@ -4,7 +4,7 @@
 module reset_tb;
 
     localparam real PERIOD_NS     = 40.0;
-    localparam int  SETTLE_CYCLES = 8;
+    localparam int  SETTLE_CYCLES = 16;
     localparam int  STEPS         = 6;
     localparam int  RUN_CYCLES    = 48;
     localparam int  CYCLE_LIMIT   = 20000;

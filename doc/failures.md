@@ -40,6 +40,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Mismatch sample left 6.3 mV after the trim.** When `settle` fell, the charge of the bleed bypass gate pulled the bleed gate down 1.8 mV and the RGC output rose 2 mV, so the average still lagged by 1.3 mV at the first compare. One sample of the 10-sample run then took its MSB decision on the wrong side and ended 6.3 mV off (calibration bench, tt). Fix: the bleed bypass gate is minimum size, which its low level (about 0.5 V) allows. The sink bypass gate stays at W=4, because at W=1 it could not close at ss_cold (7 mV of lag there). The lag at the first compare is now 0.05 mV at tt and 0.28 mV at ss_cold, and the worst mismatch sample ends 4.1 mV off.
 
+**Trim missed at ss_cold in mismatch samples.** Not a locked row, because mismatch samples run at tt. With eight settle cycles, 3 of 10 fixed-seed mismatch samples at ss_cold ended 12 to 29 mV off after the trim on the schematic leaves, and 5 of 10 once the post-amplifier and the trim DAC were drawn (calibration bench with `--samples 10 --corner ss_cold`). The pbias line slews the 1.5 pF bleed filter capacitor with 10 uA, nbias follows it, and the sink reference starts only after nbias, so in a slow sample the RGC output was still falling 6 mV/ns near the end of the settle phase and the average lagged it by up to 29 mV at the first compare. Releasing reset 320 ns later brought the worst sample from 15.3 to 0.80 mV. Fix: sixteen settle cycles (640 ns), so the trim takes 1.58 us. All 10 samples at ss_cold now end within 1.01 mV.
+
 ## Comparator
 
 **Every mismatch sample was the same draw.** The corner header's `.option seed=1` wins over a later `.option seed=N`, so a hand-made sample loop ran one draw 30 times. Fix: the block's own sample runs rewrite the header's seed line; signoff sets the seed itself.
@@ -61,6 +63,24 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Booster fault could not be drawn at a tenth of Cc.** The planted fault drew Cc at 1.4 um square, but the kit's MIM generator draws no plate under 2 um, so the layout came out at 4 um square and LVS failed on the area. Fix: the fault draws Cc at 4 um square (a dropped leading digit of 14) in both the schematic and the layout script, and moves the straps onto the smaller plates (24.6 deg at ff_cold on the fault copy, loop bench).
 
 **Input resistance rose on extraction.** With the booster at 3.75 replica units the schematic read 57.6 ohm at ss_hot, and the extracted core 62.0 ohm, because the wiring adds about 45 fF on `in`. Fix: the booster runs at five replica units (M2 W=9, M4 W=30), 53 ohm at ss_hot on the extracted core with 58 deg of phase margin at ff_cold (ac and loop benches).
+
+## Drawn leaves
+
+**Loads drawn at 1.41 um for the planted fault's sake.** The first drawn post-amplifier had its loads at 1.41 um, chosen because at 2.85 um the planted width slip only halved each load and the transimpedance row did not catch it. That trades the loads' matching for a test, so the loads went back to 2.85 um (two units of L=9.5 a side, 2448 ohm, lone-resistor op run at tt) and the planted fault became a length slip that the row catches (64.8 dBohm at ff_cold, ac bench on the fault copy).
+
+**Band edge below its budget once the chain was drawn.** Each drawn leaf added wiring on the band-setting node or the outputs: the post-amplifier about 22 fF a side, the trim DAC's output lines 8 to 10 fF, the buffer 16 fF on its outputs and the comparator 9 fF on its inputs. With the 2.85 um loads the bandwidth at ss_hot fell from 214 to 189 MHz against the 195 MHz budget (ac bench). Fix: the band-limit gate capacitors shrank from 4 x 4 to 4 x 2.8 um, which gives 201 MHz at ss_hot and 316 MHz at ff_cold.
+
+**Pair dummies kept by LVS.** The post-amplifier pair's dummy fingers had their gates on vss and their outer columns on the tail, and netgen kept them as extra devices, because it drops a dummy only when every terminal is on one net. Fix: each dummy's gate is strapped to its own outer column.
+
+**Clock line beside one latch node.** The first drawn comparator read +3.8 mV straight and -3.9 mV crossed with no mismatch (comparator bench, tt), because the clkb track ran beside latchp only (1.69 fF against 0.78 fF on latchn). Deleting those two capacitors from the extraction gave -0.19 mV, which confirmed the cause. Fix: both latch tracks run between vss shields (-0.19 mV).
+
+**Comparator decisions slower after extraction.** About 27 fF of wiring on each latch node raised the decision time from 1.65 to 2.19 ns at tt and from 3.25 to 4.38 ns at ss_cold (comparator bench). Moving the resets and output buffers closer barely helped. This is not a row, and the logic gives the comparator a whole 40 ns cycle, but the bench's 5 ns high phase leaves only 0.6 ns of margin at ss_cold.
+
+**Trim DAC output lines along the whole array.** The first trim DAC floorplan put one steering group beside each bit's units, so outp and outn ran 85 um side by side and the receiver's bandwidth at tt fell from 264.8 to 250.7 MHz (ac bench). Fix: the steering columns sit together beside the array at a 4.4 um pitch, so the lines are 32 um long and 4.85 um apart (257.5 MHz before the other leaves were drawn).
+
+**Gate wiring on nbias slowed the bias.** The generator's gate contact runs the whole 10 um gate of each DAC unit, which put about 325 fF of wiring on nbias beside the 2.7 pF of unit gates. At ss_cold the lag of the average at the first compare rose from 1.04 to 1.68 mV and the trimmed offset from 1.27 to 1.80 mV (calibration bench). Fix: each unit takes its gate contact on a small poly tab (177 fF of wiring, lag 1.35 mV).
+
+**Lone gate contacts under the metal1 area rule.** Single-finger devices at L=0.15 got a poly contact at each end, and a pad that no wire reached was 0.067 um2 against 0.083 um2 (Magic and KLayout DRC on the buffer). Fix: such devices keep one contact, on the side of their gate line (`topc 0` or `botc 0`). The generator then centres the device 0.155 um off that side.
 
 ## Model
 
