@@ -13,14 +13,19 @@ C {sky130_fd_pr/nfet_01v8.sym} -1000 -60 0 0 {name=Minv_n W=0.42 L=0.15 nf=1 mul
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1000 200 0 0 {name=Mpass_sink_n W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {lvt, a standard gate stays open near 1 V at ss_cold} -830 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1000 320 0 0 {name=Mpass_sink_p W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} -450 -700 0 0 {name=Rfilt_bleed W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
-T {1.5 M} -390 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -450 200 0 0 {name=Rfilt_sink W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
-T {1.5 M} -390 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -450 -700 0 0 {name=Rfilt_bleed W=0.35 L=1499.87 model=res_high_po spiceprefix=X mult=1}
+T {1.5 M, one serpentine of 56 stripes; L is its drawn centre line} -390 -710 0 0 0.2 0.2 {}
+T {The filter resistors keep the generic symbol: ngspice applies m on the core's fixed-width
+degeneration (m=10, m=2) only while the generic model is called with m somewhere in the deck.} -390 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -450 200 0 0 {name=Rfilt_sink W=0.35 L=1499.87 model=res_high_po spiceprefix=X mult=1}
+T {1.5 M, drawn as the bleed resistor} -390 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 -700 0 0 {name=Cfilt_bleed W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {1.5 pF, slews from the 10 uA reference while settle is high} -90 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 200 0 0 {name=Cfilt_sink W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {1.5 pF, corner near 60 kHz with 1.5 M} -90 190 0 0 0.2 0.2 {}
+T {minimum width like its n twin, for the same charge} -830 -370 0 0 0.2 0.2 {}
+T {minimum size, it drives only the two p gates} -830 -130 0 0 0.2 0.2 {}
+T {lvt, W=4 like its n twin: near 1 V at ss_cold neither half conducts well alone} -830 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} -980 -510 0 1 {name=l53 lab=pbias}
 C {lab_pin.sym} -980 -450 0 1 {name=l54 lab=bleed_gate}
 C {lab_pin.sym} -1020 -480 0 0 {name=l55 lab=settle}
@@ -62,8 +67,8 @@ C {ipin.sym} -1500 -480 0 0 {name=p4 lab=sink_ref}
 C {ipin.sym} -1500 -440 0 0 {name=p5 lab=settle}
 C {opin.sym} -1500 -400 0 0 {name=p6 lab=bleed_gate}
 C {opin.sym} -1500 -360 0 0 {name=p7 lab=sink_gate}
-C {sky130_fd_pr/res_high_po.sym} -450 600 0 0 {name=Rfilt_vcp W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-T {100 k} -390 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -450 600 0 0 {name=Rfilt_vcp W=0.35 L=100.01 model=res_high_po spiceprefix=X mult=1}
+T {100 k, a serpentine of 14 stripes} -390 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 600 0 0 {name=Cfilt_vcp W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {0.24 pF to vdd, corner near 6 MHz: the booster current source
 keeps the vcp stack's noise out of the band and settles in 25 ns} -90 590 0 0 0.2 0.2 {}
