@@ -1,6 +1,6 @@
 * rgc_filter: bypass on-resistance and filter corners of the bias filters, between the bias leaf and the RGC core
 * The bias leaf drives pbias and the RGC core's own reference drives sink_ref, both as schematics,
-* so that each bypass gate sits at its real level; the core's gates load the filter outputs.
+* so that each bypass gate sits at its real level. The core's gates load the filter outputs.
 .include $ROOT/build/xschem/bias.spice
 .include $ROOT/build/xschem/rgc.spice
 .include $ROOT/build/xschem/postamp.spice
