@@ -29,15 +29,16 @@ proc post {x y} {
     stack $x $y 1 3
 }
 
-# Floorplan. C_avg fills the lower part over the tail and R_avg. Above it the band holds,
+# Floorplan. C_avg fills the lower part, with R_avg beside it and the tail above it, because
+# nothing up to metal1 may straddle a MIM edge (the kit's rule capm.10). Above them the band holds,
 # from the left, the settle switch, the loads, the pair and the band-limit capacitors,
 # placed by their generated widths, so the outputs stay short and clear of the MIM.
 # The generator spaces resistor stripes 0.48 um apart, puts the fingers of the L = 0.5 um pair
 # on a 0.79 um pitch, and draws guard ring metal 0.265 um inside each device's edge.
 set left 0.0
-set bottom 0.0
+set bottom -9.6
 set top 74.4
-set vss_y 0.4
+set vss_y -9.2
 set vdd_y 74.0
 set band_left 8.6
 
@@ -58,13 +59,13 @@ recentre pair $xp $yp
 
 # tail and the right edge
 set xt [expr {$xp + 3.5}]
-set yt 48.5
+set yt 51.8
 set tw [lindex [place tail sky130_fd_pr__nfet_01v8 $xt $yt w 8 l 1 nf 32 viagl 100] 0]
-set right [expr {max(58.0, $xt + $tw / 2.0 + 1.0)}]
+set right [expr {max(64.5, $xt + $tw / 2.0 + 1.0)}]
 
 # rails
 foreach layer {metal1 metal2} {
-    rect $layer $left $bottom $right 0.8
+    rect $layer $left $bottom $right [expr {$bottom + 0.8}]
     rect $layer $left [expr {$top - 0.8}] $right $top
 }
 for {set x 1.0} {$x < $right} {set x [expr {$x + 8.0}]} {
@@ -73,10 +74,10 @@ for {set x 1.0} {$x < $right} {set x [expr {$x + 8.0}]} {
 }
 
 # C_avg: four 25 um MIM units, bottom plates on vss, top plates joined on metal4 above the array
-set cx 29.0
-set cy 28.2
+set cx 37.0
+set cy 18.6
 place cavg sky130_fd_pr__cap_mim_m3_1 $cx $cy w 25 l 25 nx 2 ny 2
-foreach {x1 x2} {3.0 27.0 31.0 55.0} {
+foreach {x1 x2} [list [expr {$cx - 26.0}] [expr {$cx - 2.0}] [expr {$cx + 2.0}] [expr {$cx + 26.0}]] {
     rect metal3 $x1 $bottom $x2 [expr {$cy - 25.8}]
     for {set x [expr {$x1 + 0.6}]} {$x < $x2} {set x [expr {$x + 1.2}]} {
         via via2 $x $vss_y 0.4 0.4
@@ -86,7 +87,7 @@ set bar_y [expr {$cy + 27.4}]
 foreach {x1 x2} {-27.065 -2.455 0.995 25.605} {
     rect metal4 [expr {$cx + $x1}] [expr {$cy + 26.3}] [expr {$cx + $x2}] [expr {$bar_y + 0.4}]
 }
-hwire metal4 $bar_y [expr {$cx - 26.8}] [expr {$cx + 25.3}] 0.8
+hwire metal4 $bar_y 3.5 [expr {$cx + 25.3}] 0.8
 set plate_top [expr {$cy + 26.0}]
 
 # pair: 18 fingers, two-finger units ABBAABBA (A Min, B Mref) between dummy fingers
@@ -262,7 +263,10 @@ hwire metal1 70.8 6.52 7.19 0.23
 
 # vss of the band's guard rings
 post [expr {$xp - $pring}] 58.2
-post [expr {$xl - $lring}] [expr {$yl - 4.4}]
+set load_tie [expr {$yl - 4.4}]
+via via1 [expr {$xl - $lring}] $load_tie 0.32 0.32
+hwire metal2 $load_tie [expr {$left + 0.2}] [expr {$xl - $lring}]
+via via1 [expr {$left + 0.2}] $load_tie 0.32 0.32
 
 # ports
 label_port vdd metal1 $left $vdd_y

@@ -17,9 +17,9 @@ proc finger_row {name x y} {
 # floorplan
 set left 0.0
 set right 54.0
-set bottom -0.8
+set bottom -12.8
 set top 43.2
-set vss_y -0.4
+set vss_y -12.4
 set vdd_y 42.8
 
 # rails
@@ -149,9 +149,10 @@ hwire metal2 17.3 41.8 [expr {$right - 0.2}]
 via via2 41.8 17.3 0.4 0.4
 vwire metal3 41.8 17.3 33.725 0.4
 
-# Cc over the mirror, bottom plate on vss
+# Cc below the mirror, bottom plate on vss. Nothing up to metal1 may straddle a MIM edge
+# (the kit's rule capm.10), so the cell grows by a strip rather than placing Cc over devices.
 set cx 36.0
-set cy 8.5
+set cy -5.9
 set cc_half 5.5
 place cc sky130_fd_pr__cap_mim_m3_1 $cx $cy w [expr {2 * $cc_half}] l [expr {2 * $cc_half}]
 rect metal3 [expr {$cx - 3}] $bottom [expr {$cx + 3}] [expr {$cy - $cc_half}]
