@@ -33,7 +33,7 @@ build/xschem/%.spice: cells/%.sch
 		-o $(@D) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat $@.log; echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-.PHONY: layout figures
+.PHONY: layout capm figures
 
 # every script in layout/ but the shared helpers draws one cell
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
@@ -46,6 +46,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > $@.log 2>&1 < /dev/null
 	@if grep -q '^Error' $@.log || [ ! -s $@ ]; then cat $@.log; rm -f $@; exit 1; fi
+
+# The kit's rule capm.10 (no layer up to metal1 straddles a MIM edge) is in neither of the
+# decks that signoff runs, so it is checked here on every drawn cell.
+capm: layout
+	@for cell in $(DRAWN); do \
+		klayout -b -rd input=build/layout/$$cell.gds -r layout/capm_straddle.drc || exit 1; \
+	done
 
 # layout picture for the docs, committed
 figures: doc/figures/rgc_layout.png
@@ -74,7 +81,7 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
-test: all unit signoff
+test: all unit capm signoff
 
 # the whole receiver at one corner: power-up, trim and 10 uA data
 system: all
