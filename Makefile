@@ -55,10 +55,12 @@ capm: layout
 	done
 
 # layout picture for the docs, committed
-figures: doc/figures/rgc_layout.png
+FIGURE_CELLS := rgc rgc_filter bias postamp trimdac buffer comparator
 
-doc/figures/rgc_layout.png: build/layout/rgc.gds tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py $< $@
+figures: doc/figures/leaves_layout.png
+
+doc/figures/leaves_layout.png: $(FIGURE_CELLS:%=build/layout/%.gds) tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $@ $(FIGURE_CELLS:%=build/layout/%.gds)
 
 rtl: build/rtl/calibration.vvp
 

@@ -30,7 +30,7 @@ def test_worst_against_a_maximum_in_both_orders(entries):
 def test_table_marks_the_source():
     values = {"transimpedance": [("tt", 71.8, "dBohm"), ("ff_cold", 70.0, "dBohm")]}
     table = datasheet.performance_table(values, {"transimpedance": MINIMUM})
-    assert "| transimpedance | at least 66 dBohm | 71.8 | 70 (ff_cold) | extracted core |  |" in table
+    assert "| transimpedance | at least 66 dBohm | 71.8 | 70 (ff_cold) | extracted leaves |  |" in table
 
 
 def test_table_fails_on_a_missing_row():
@@ -60,3 +60,30 @@ def test_trim_summary_needs_its_rows(tmp_path):
     path.write_text("| samples | 100 |\n| yield | 100.0 % |\n")
     with pytest.raises(ValueError):
         datasheet.trim_summary(path)
+
+
+def fake_leaf_runs(root, drop=None):
+    """A run folder for each drawn leaf with one value of every row but DROP."""
+    for cell in datasheet.LEAVES:
+        run = root / cell
+        (run / "spec").mkdir(parents=True)
+        (run / "report.json").write_text('{"verdict": "PASS"}')
+        lines = ["row,where,value,unit"]
+        for spec in datasheet.leaf_specs(cell):
+            if spec["name"] != drop:
+                lines.append(f"{spec['name']},tt,1.5,")
+        (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_leaf_table_has_every_leaf_row(tmp_path):
+    fake_leaf_runs(tmp_path)
+    table = datasheet.leaf_table(tmp_path)
+    count = sum(len(datasheet.leaf_specs(cell)) for cell in datasheet.LEAVES)
+    assert len(table.splitlines()) == count + 2
+    assert "| `comparator` |" in table and "| `rgc_filter` |" in table
+
+
+def test_leaf_table_fails_on_a_missing_row(tmp_path):
+    fake_leaf_runs(tmp_path, drop="buffer_gain")
+    with pytest.raises(ValueError):
+        datasheet.leaf_table(tmp_path)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/datasheet.md and its plots from one signoff run of both configurations."""
+"""Writes doc/datasheet.md and its plots from one signoff run of every configuration."""
 
 import argparse
 import csv
@@ -22,9 +22,8 @@ from lumen import eye, prbs, stimulus  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted leaves"
 SOURCES = {
-    "comparator_offset": "schematic",
     "model_transimpedance": "model",
     "model_bandwidth": "model",
     "sensitivity": "model",
@@ -57,6 +56,10 @@ LOGIC_PINS = [
     ("code[5:0], half, swap, compare, settle", "out", "to the receiver"),
     ("done", "out", "high once the trim code is held"),
 ]
+
+
+# drawn leaves, each with a configuration of its own, in the order of the signal
+LEAVES = ("rgc", "rgc_filter", "bias", "postamp", "trimdac", "buffer", "comparator")
 
 
 def read_values(run):
@@ -94,24 +97,56 @@ def limit_text(spec):
     return "reported"
 
 
+def row_texts(name, spec, entries):
+    """The typical and the worst-corner cells of one row."""
+    typical = [entry for entry in entries if entry[0] == "tt"]
+    corner_entries = [entry for entry in entries if entry[0] in CORNERS]
+    typical_text = number(typical[0][1]) if typical else ""
+    if len(entries) > 1 and name.startswith("eye_"):
+        typical_text = ", ".join(number(entry[1]) for entry in entries if entry[0].startswith("tt "))
+    chosen = worst(spec, entries if not corner_entries or name.startswith("eye_") else corner_entries)
+    worst_text = f"{number(chosen[1])} ({chosen[0]})" if len(entries) > 1 else ""
+    if len(entries) == 1 and not typical:
+        typical_text = f"{number(entries[0][1])} ({entries[0][0]})"
+    return typical_text, worst_text
+
+
 def performance_table(values, specs):
     lines = ["| row | limit | tt | worst corner | from | stretch |", "|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         entries = values.get(name)
         if not entries:
             raise ValueError(f"no value of row {name} in the run")
-        typical = [entry for entry in entries if entry[0] == "tt"]
-        corner_entries = [entry for entry in entries if entry[0] in CORNERS]
-        typical_text = number(typical[0][1]) if typical else ""
-        if len(entries) > 1 and name.startswith("eye_"):
-            typical_text = ", ".join(number(entry[1]) for entry in entries if entry[0].startswith("tt "))
-        chosen = worst(spec, entries if not corner_entries or name.startswith("eye_") else corner_entries)
-        worst_text = f"{number(chosen[1])} ({chosen[0]})" if len(entries) > 1 else ""
-        if len(entries) == 1 and not typical:
-            typical_text = f"{number(entries[0][1])} ({entries[0][0]})"
+        typical_text, worst_text = row_texts(name, spec, entries)
         source = SOURCES.get(name, EXTRACTED)
         lines.append(f"| {spec['about']} | {limit_text(spec)} | {typical_text} | {worst_text} | {source} | "
                      f"{'yes' if spec.get('stretch') else ''} |")
+    return "\n".join(lines)
+
+
+def leaf_specs(cell):
+    """The rows of a leaf's configuration, its included limits file first."""
+    config = tomllib.loads((ROOT / "signoff" / f"{cell}.toml").read_text())
+    rows = tomllib.loads((ROOT / config["include"]).read_text()).get("spec", []) + config.get("spec", [])
+    if not rows:
+        raise ValueError(f"signoff/{cell}.toml: no rows")
+    return rows
+
+
+def leaf_table(root):
+    """Each drawn leaf's own rows and area, from the run of its configuration."""
+    lines = ["| cell | row | limit | tt | worst corner | verdict |", "|---|---|---|---|---|---|"]
+    for cell in LEAVES:
+        run = root / cell
+        verdict = json.loads((run / "report.json").read_text())["verdict"]
+        values = read_values(run)
+        for spec in leaf_specs(cell):
+            entries = values.get(spec["name"])
+            if not entries:
+                raise ValueError(f"no value of row {spec['name']} in the run of {cell}")
+            typical_text, worst_text = row_texts(spec["name"], spec, entries)
+            lines.append(f"| `{cell}` | {spec['about']} | {limit_text(spec)} | {typical_text} | {worst_text} | "
+                         f"{verdict} |")
     return "\n".join(lines)
 
 
@@ -218,16 +253,16 @@ def eye_swing(run, corner, current):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/receiver"))
-    parser.add_argument("--core-run", type=pathlib.Path, default=pathlib.Path("build/signoff/rgc"))
+    parser.add_argument("--signoff", type=pathlib.Path, default=pathlib.Path("build/signoff"),
+                        help="the folder of the run of every configuration")
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "datasheet.md")
     arguments = parser.parse_args()
 
     try:
-        run = arguments.run
+        run = arguments.signoff / "receiver"
         report = json.loads((run / "report.json").read_text())
-        core_report = json.loads((arguments.core_run / "report.json").read_text())
+        leaves = leaf_table(arguments.signoff)
         values = read_values(run)
         specs = limits()
         model = json.loads((run / "spec" / "model" / "tt" / "model.json").read_text())
@@ -238,7 +273,7 @@ def main():
         plot_eye(run / "spec" / "eye" / "tt_ipp_0.0005", "500 uA pp, tt", figures / "eye_500ua.png")
         swing_500 = eye_swing(run, "tt", "0.0005")
         swing_10 = eye_swing(run, "tt", "1e-05")
-        text = render(arguments.name, report, core_report, values, specs, model, swing_10, swing_500)
+        text = render(arguments.name, report, leaves, values, specs, model, swing_10, swing_500)
     except (OSError, ValueError, KeyError, IndexError) as error:
         sys.exit(f"datasheet: {error}")
     arguments.out.write_text(text)
@@ -291,7 +326,7 @@ def trim_summary(path):
             f"trim has a mean and sigma of {found['before']}.")
 
 
-def render(name, report, core_report, values, specs, model, swing_10, swing_500):
+def render(name, report, leaves, values, specs, model, swing_10, swing_500):
     area = values["core_area"][0][1]
     time_us = max(entry[1] for entry in values["calibration_time"])
     pins = "\n".join(f"| `{a}` | {b} | {c} |" for a, b, c in PINS)
@@ -313,11 +348,10 @@ set it, the second with the comparator's inputs crossed, and the mean of the two
 so that the comparator's own offset drops out.
 
 Every figure here comes from {name}, unless a section names another run. The last
-lines of that run were `SIGNOFF {report['verdict']}` for `signoff/receiver.toml` and
-`SIGNOFF {core_report['verdict']}` for `signoff/rgc.toml`. Each figure is marked by where it comes from: the extracted core
-(the RGC core from its layout, extracted by Magic with capacitance only, the other blocks
-as schematics with estimated wire loads), the schematic, the model, or the logic's own
-tools.
+line of that run was `SIGNOFF {report['verdict']}` for `signoff/receiver.toml`, and the
+verdict of each drawn leaf's own configuration is in its table below. Each figure is marked by
+where it comes from: the extracted leaves (every leaf cell from its layout, extracted by Magic
+with capacitance only, and joined by estimated wire loads), the model, or the logic's own tools.
 
 ## Pins
 
@@ -352,6 +386,14 @@ the fast one. Mismatch rows use fixed seeds at tt.
 
 The calibration takes {time_us:.2f} us from reset release to the held code, and the drawn
 core is {area:.0f} um2.
+
+## Drawn leaves
+
+Every leaf cell is drawn in Magic from the kit's device generators and has a configuration of
+its own, which runs DRC, LVS and extraction and holds the leaf alone to its rows at the four
+corners (the mismatch rows at tt).
+
+{leaves}
 
 ## Model
 
@@ -389,7 +431,10 @@ The input resistance against booster width is in `doc/rin_sweep.md` (make rin-sw
 
 {trim}
 
-![RGC core layout](figures/rgc_layout.png)
+![layout of the drawn leaves](figures/leaves_layout.png)
+
+The drawn leaves at one scale, from the left: `rgc`, `rgc_filter`, `bias`, `postamp`, `trimdac`,
+`buffer` and `comparator`.
 """
 
 

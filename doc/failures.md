@@ -80,6 +80,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Gate wiring on nbias slowed the bias.** The generator's gate contact runs the whole 10 um gate of each DAC unit, which put about 325 fF of wiring on nbias beside the 2.7 pF of unit gates. At ss_cold the lag of the average at the first compare rose from 1.04 to 1.68 mV and the trimmed offset from 1.27 to 1.80 mV (calibration bench). Fix: each unit takes its gate contact on a small poly tab (177 fF of wiring, lag 1.35 mV).
 
+**MIMs over devices.** The RGC core's Cc sat over the sink mirror and the post-amplifier's C_avg over its tail and R_avg, so capm edges crossed diffusion, poly, li and metal1. The kit's rule capm.10 forbids that, but neither of the decks that signoff runs checks it, and DRC passed. Fix: nothing up to metal1 lies under a MIM. Cc moved below the mirror (core 3024 um2, from 2376) and R_avg beside C_avg with the tail above it (post-amplifier 5576 um2), and `make capm` checks the rule on every drawn cell.
+
+**MIM overlap capacitance in the extraction.** Magic extracts about 0.1 fF/um2 of metal4-over-metal3 capacitance across each MIM, which the top plate should shield: 242 fF beside C_avg on `avg`, 65 fF on the bleed filter node and 73 fF on the sink filter node. With eight settle cycles the bleed node's share slowed pbias enough to raise the trimmed offset at ss_cold from 1.76 to 4.76 mV (calibration bench, the three capacitors deleted from the extraction gave 1.71 mV). It is left in the extraction as a pessimistic figure, and the sixteen settle cycles cover it.
+
+**Bias mirror legs as nf devices.** The schematic gave the bias legs as one device with nf fingers, and at ss_cold and ff_cold it simulated up to 2.6 % (nfet) and 1 % (pfet) away from the drawn separate unit fingers (bias bench, ff_cold). Fix: the legs are m copies of the unit in the schematic too.
+
 **Lone gate contacts under the metal1 area rule.** Single-finger devices at L=0.15 got a poly contact at each end, and a pad that no wire reached was 0.067 um2 against 0.083 um2 (Magic and KLayout DRC on the buffer). Fix: such devices keep one contact, on the side of their gate line (`topc 0` or `botc 0`). The generator then centres the device 0.155 um off that side.
 
 ## Model
