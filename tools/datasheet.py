@@ -73,8 +73,11 @@ def read_values(run):
 
 
 def limits():
-    text = (ROOT / "signoff" / "receiver.limits.toml").read_text()
-    return {spec["name"]: spec for spec in tomllib.loads(text)["spec"]}
+    """The receiver's rows: the locked ones, then the project's own."""
+    rows = []
+    for name in ("receiver.limits.toml", "receiver.toml"):
+        rows += tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])
+    return {spec["name"]: spec for spec in rows}
 
 
 def worst(spec, entries):
