@@ -69,17 +69,18 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | command | what it does |
 |---|---|
 | `make system` | builds the netlists, the logic and the stimuli, then runs the whole receiver at tt (power-up, trim, 10 uA PRBS-7) and prints its figures (`CORNER=ss_cold` for another corner) |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the unit tests, the check of the kit's MIM rule on every drawn cell, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench. Other targets:
+`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. Other targets:
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the RGC core with Magic into `build/layout/rgc.gds` (`make all` does this too) |
+| `make layout` | draws every leaf with Magic into `build/layout/CELL.gds` (`make all` does this too) |
+| `make capm` | checks the kit's rule capm.10 (nothing up to metal1 straddles a MIM edge) on every drawn cell, which the decks that signoff runs leave out |
 | `make op` | the input stage's node headroom at 0 and 500 uA at every corner on the extracted core, and the saturation margins of M1 to M6 on the schematic |
 | `make gain-mismatch` | the ac bench over 10 fixed-seed mismatch samples at tt |
 | `make crossed` | the short benches at the crossed corners of `crossed/receiver.toml`, then writes `doc/crossed_corners.md` |
-| `make figures` | redraws `doc/figures/rgc_layout.png` from the layout with KLayout (`$PYTHON_EXE` must have the klayout module) |
+| `make figures` | redraws `doc/figures/leaves_layout.png` from the layouts with KLayout (`$PYTHON_EXE` must have the klayout module) |
 | `make model` | the model bench at one corner (`CORNER=tt` by default), with the transistors' ac run beside it |
 | `make rin-sweep` | input resistance against the width of the booster and of M5, transistors and model, into `doc/rin_sweep.md` |
 | `make trim-yield` | the calibration bench over 100 fixed-seed mismatch samples at tt with the model beside it, into `doc/trim_yield.md` (about 16 minutes on three cores) |
@@ -93,14 +94,15 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 |---|---|
 | `cells/*.sch` | the leaf cells as xschem schematics: `rgc`, `rgc_filter` (the bias filters of the input stage), `postamp`, `trimdac`, `buffer`, `comparator`, `bias` |
 | `cells/receiver.spice` | the receiver: `receiver_open` wires the leaves together with estimated wire loads and leaves the booster loop open between `boost` and `gate5`, and `receiver` joins them |
-| `layout/rgc.tcl` | the RGC core drawn in Magic with the PDK's device generators |
+| `layout/*.tcl` | every leaf drawn in Magic with the PDK's device generators, one script a cell; `draw.tcl` holds the helpers they share |
+| `layout/capm_straddle.drc` | the KLayout check of the kit's MIM rule capm.10 (`make capm`) |
 | `rtl/calibration.sv` | the start-up trim logic |
 | `flow/` | the OpenROAD flow configuration, constraints and the script that runs and checks it |
 | `model/` | the Python model: block runs (`blocks.py`), the RGC (`rgc.py`), the chain (`receiver.py`), noise, offset, compression and the link, and the `model` and `rin_sweep` command benches |
 | `benches/` | ngspice decks and their measurement scripts; `benches/include/` holds the parts they share, and `benches/logic/` the Icarus benches of the calibration logic |
-| `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, noise contributors |
+| `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, noise contributors, the comparator bench's two decks |
 | `tools/stimulus.py` | writes the photodiode PRBS-7 sources into `build/stim/` |
-| `signoff/` | the sign-off configurations (`receiver` for the whole front end, `rgc` for the drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`receiver` for the whole front end, and one of kind analog for each drawn leaf), the locked limits and the pending list |
 | `crossed/` | a configuration with the crossed corners, for `make crossed` only |
 | `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |
 | `doc/design_review.rst` | the design review table |
@@ -108,6 +110,6 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `doc/datasheet.md` | the datasheet, written by `tools/datasheet.py` with its plots in `doc/figures/` |
 | `doc/crossed_corners.md` | the figures at the crossed corners, written by `tools/crossed_table.py` |
 | `doc/rin_sweep.md`, `doc/trim_yield.md` | the width sweep and the trim yield, written by `tools/rin_sweep_report.py` and `tools/trim_yield.py` |
-| `doc/figures/` | the layout picture (`tools/layout_png.py`) and the datasheet's plots |
+| `doc/figures/` | the picture of the drawn leaves (`tools/layout_png.py`) and the datasheet's plots |
 
 The tools used are those on the machine: ngspice 45 with d_cosim, xschem, Magic, Netgen, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout and the SKY130 PDK under `$PDK_ROOT`. Python code uses numpy, scipy and matplotlib, and the tests pytest.
