@@ -50,14 +50,7 @@ set top 22.0
 set vss_y -0.4
 set vdd_y 21.6
 
-foreach layer {metal1 metal2} {
-    rect $layer $left $bottom $right [expr {$vss_y + 0.4}]
-    rect $layer $left [expr {$vdd_y - 0.4}] $right $top
-}
-foreach x {1 8 15 22 29 34.6} {
-    via via1 $x $vss_y 0.32 0.6
-    via via1 $x $vdd_y 0.32 0.6
-}
+rails $left $right $bottom $top 7.0
 
 # device centres, and the metal3 columns on which the lines leave at the top edge
 set xn 10.6

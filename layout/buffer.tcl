@@ -22,15 +22,7 @@ set outn_x 23.5
 set nbias_x 24.4
 set vss_x [expr {$x0 - 2 * $sink_pitch - 1.86}]
 
-# rails
-foreach layer {metal1 metal2} {
-    rect $layer $left $bottom $right [expr {$vss_y + 0.4}]
-    rect $layer $left [expr {$vdd_y - 0.4}] $right $top
-}
-foreach x {1 6 12 18 24} {
-    via via1 $x $vss_y 0.32 0.6
-    via via1 $x $vdd_y 0.32 0.6
-}
+rails $left $right $bottom $top 6.0
 
 # Sinks: three units of W=10 nf=2 a side in two rows (A B A over B A B), so the
 # two sides share a centroid; a dummy closes each row end.

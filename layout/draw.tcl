@@ -16,6 +16,19 @@ proc write_cell {name} {
     quit -noprompt
 }
 
+# vss and vdd rails of metal1 and metal2, 0.8 um along the bottom and top edges, joined by
+# via1 every PITCH from 1 um in
+proc rails {left right bottom top pitch} {
+    foreach layer {metal1 metal2} {
+        rect $layer $left $bottom $right [expr {$bottom + 0.8}]
+        rect $layer $left [expr {$top - 0.8}] $right $top
+    }
+    for {set x [expr {$left + 1.0}]} {$x < $right - 0.5} {set x [expr {$x + $pitch}]} {
+        via via1 $x [expr {$bottom + 0.4}] 0.32 0.6
+        via via1 $x [expr {$top - 0.4}] 0.32 0.6
+    }
+}
+
 proc grid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }

@@ -63,15 +63,7 @@ set yt 51.8
 set tw [lindex [place tail sky130_fd_pr__nfet_01v8 $xt $yt w 8 l 1 nf 32 viagl 100] 0]
 set right [expr {max(64.5, $xt + $tw / 2.0 + 1.0)}]
 
-# rails
-foreach layer {metal1 metal2} {
-    rect $layer $left $bottom $right [expr {$bottom + 0.8}]
-    rect $layer $left [expr {$top - 0.8}] $right $top
-}
-for {set x 1.0} {$x < $right} {set x [expr {$x + 8.0}]} {
-    via via1 $x $vss_y 0.32 0.6
-    via via1 $x $vdd_y 0.32 0.6
-}
+rails $left $right $bottom $top 8.0
 
 # C_avg: four 25 um MIM units, bottom plates on vss, top plates joined on metal4 above the array
 set cx 37.0

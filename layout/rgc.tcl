@@ -22,15 +22,7 @@ set top 43.2
 set vss_y -12.4
 set vdd_y 42.8
 
-# rails
-foreach layer {metal1 metal2} {
-    rect $layer $left $bottom $right [expr {$vss_y + 0.4}]
-    rect $layer $left [expr {$vdd_y - 0.4}] $right $top
-}
-foreach x {1 10 20 30 40 50} {
-    via via1 $x $vss_y 0.32 0.6
-    via via1 $x $vdd_y 0.32 0.6
-}
+rails $left $right $bottom $top 10.0
 
 # Unit order shared by the mirror rows and the degeneration row (D dummy, S sink, R reference).
 # The generator puts resistor units on a 1.17 um pitch and separate-diffusion fingers on 1.86 um,

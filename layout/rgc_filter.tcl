@@ -48,15 +48,7 @@ set top 61.2
 set vss_y 0.4
 set vdd_y 60.8
 
-# rails
-foreach layer {metal1 metal2} {
-    rect $layer $left $bottom $right 0.8
-    rect $layer $left 60.4 $right $top
-}
-for {set x 1.0} {$x < $right} {set x [expr {$x + 10.0}]} {
-    via via1 $x $vss_y 0.32 0.6
-    via via1 $x $vdd_y 0.32 0.6
-}
+rails $left $right $bottom $top 10.0
 
 # Filter resistors: one serpentine each, 56 stripes of 26.73 um. Magic reads the centre line,
 # about 1500 um, so the schematic holds that length. The sink's copy is flipped, so that both
