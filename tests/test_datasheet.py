@@ -87,3 +87,17 @@ def test_leaf_table_fails_on_a_missing_row(tmp_path):
     fake_leaf_runs(tmp_path, drop="buffer_gain")
     with pytest.raises(ValueError):
         datasheet.leaf_table(tmp_path)
+
+
+def test_bars_in_a_row_are_escaped():
+    spec = dict(MAXIMUM, about="worst |step - 1|")
+    table = datasheet.performance_table({"noise": [("tt", 0.1, "")]}, {"noise": spec})
+    assert "| worst \\|step - 1\\| |" in table
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", -0.9, ""), ("ss_cold", -4.0, ""), ("ss_hot", -0.05, "")],
+    [("ss_hot", -0.05, ""), ("ss_cold", -4.0, ""), ("tt", -0.9, "")],
+])
+def test_worst_of_a_reported_row_is_its_largest_magnitude(entries):
+    assert datasheet.worst({"name": "offset_untrimmed"}, entries) == ("ss_cold", -4.0, "")

@@ -81,14 +81,22 @@ def limits():
 
 
 def worst(spec, entries):
-    """The entry nearest its limit: the least against a min, the largest against a max."""
+    """The entry nearest its limit: the least against a min, the largest against a max, and
+    the largest magnitude of a reported row, whose figure may be signed."""
     if "min" in spec:
         return min(entries, key=lambda entry: entry[1])
-    return max(entries, key=lambda entry: entry[1])
+    if "max" in spec:
+        return max(entries, key=lambda entry: entry[1])
+    return max(entries, key=lambda entry: abs(entry[1]))
 
 
 def number(value):
     return f"{value:.4g}"
+
+
+def cell_text(text):
+    """Text for a Markdown table cell, with its own bars escaped."""
+    return text.replace("|", "\\|")
 
 
 def limit_text(spec):
@@ -122,7 +130,7 @@ def performance_table(values, specs):
             raise ValueError(f"no value of row {name} in the run")
         typical_text, worst_text = row_texts(name, spec, entries)
         source = SOURCES.get(name, EXTRACTED)
-        lines.append(f"| {spec['about']} | {limit_text(spec)} | {typical_text} | {worst_text} | {source} | "
+        lines.append(f"| {cell_text(spec['about'])} | {limit_text(spec)} | {typical_text} | {worst_text} | {source} | "
                      f"{'yes' if spec.get('stretch') else ''} |")
     return "\n".join(lines)
 
@@ -148,7 +156,7 @@ def leaf_table(root):
             if not entries:
                 raise ValueError(f"no value of row {spec['name']} in the run of {cell}")
             typical_text, worst_text = row_texts(spec["name"], spec, entries)
-            lines.append(f"| `{cell}` | {spec['about']} | {limit_text(spec)} | {typical_text} | {worst_text} | "
+            lines.append(f"| `{cell}` | {cell_text(spec['about'])} | {limit_text(spec)} | {typical_text} | {worst_text} | "
                          f"{verdict} |")
     return "\n".join(lines)
 
@@ -157,7 +165,7 @@ def plot_transimpedance(model_run, target):
     curves = json.loads((model_run / "model.json").read_text())["curves"]
     frequency, transimpedance = eye.read_waveform(model_run / "ac_tz.txt")
     figure, axis = pyplot.subplots(figsize=(5, 3.2))
-    axis.semilogx(frequency, 20 * numpy.log10(transimpedance), label="transistors, extracted core")
+    axis.semilogx(frequency, 20 * numpy.log10(transimpedance), label="transistors, extracted leaves")
     axis.semilogx(curves["frequency_hz"], 20 * numpy.log10(curves["tz_ohm"]), "--", label="model")
     axis.axhline(66, color="grey", linewidth=0.8)
     axis.set_xlabel("frequency (Hz)")
@@ -173,7 +181,7 @@ def plot_noise(noise_run, model_run, target):
     curves = json.loads((model_run / "model.json").read_text())["curves"]
     frequency, density = eye.read_waveform(noise_run / "noise_density.txt")
     figure, axis = pyplot.subplots(figsize=(5, 3.2))
-    axis.loglog(frequency, density * 1e12, label="transistors, extracted core")
+    axis.loglog(frequency, density * 1e12, label="transistors, extracted leaves")
     axis.loglog(curves["frequency_hz"], curves["noise_density_pa"], "--", label="model")
     axis.set_xlim(1e4, 1e9)
     axis.set_xlabel("frequency (Hz)")
@@ -324,7 +332,7 @@ def trim_summary(path):
             raise ValueError(f"{path}: no {label} in its summary")
         found[key] = match.group(1).strip()
     return (f"`make trim-yield` runs the calibration bench over {found['samples']} fixed-seed mismatch "
-            f"samples at tt on the extracted core (`doc/trim_yield.md`). The yield against 6 mV is "
+            f"samples at tt on the extracted leaves (`doc/trim_yield.md`). The yield against 6 mV is "
             f"{found['yield']}, the largest trimmed offset {found['largest']}, and the offset before the "
             f"trim has a mean and sigma of {found['before']}.")
 
@@ -401,8 +409,8 @@ corners (the mismatch rows at tt).
 ## Model
 
 The model (`model/`) takes its parameters from block runs at the corner (operating points,
-small-signal parameters and capacitances of the schematic core under its own name, wiring
-capacitance from the extracted core, and the drain noise of each device alone at its own
+small-signal parameters and capacitances of every leaf's schematic under its own name, wiring
+capacitance from the extracted leaves, and the drain noise of each device alone at its own
 bias) and is set against the transistors' own ac run in the same bench.
 
 {model_table(model)}

@@ -1,6 +1,6 @@
 # lilac-lumen
 
-lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with at least 73 dBohm of transimpedance over a band of 214 to 339 MHz across the corners, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
+lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optical serial port of an industrial microcontroller. It turns the current of a 500 fF photodiode into a differential voltage with at least 73 dBohm of transimpedance over a band of 202 to 310 MHz across the corners, drives 100 fF per output side, keeps an open eye from 10 uA to 500 uA peak-to-peak, and trims its own offset at start-up.
 
 The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter in lvt devices, loaded by an NMOS active inductor. The technique follows "Investigation of a cascoded inverter as the booster of a regulated cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver" (Section 3). A resistor-loaded post-amplifier compares the RGC output with its own 200 ns average, so the mean photocurrent drops out, and a pair of source followers drives the outputs. The post-amplifier's loads on device capacitance set the band edge, after the pair's noise, so that the decision sees little noise beyond the band. At start-up two successive-approximation searches in SystemVerilog set a 6-bit trim DAC in the post-amplifier loads, reading the output sign with a StrongARM comparator whose inputs are crossed for the second search. The logic holds the mean of the two codes, with a steered half unit of the DAC as the half step, so the comparator's own offset cancels and the residual stays within half a step.
 
@@ -22,41 +22,57 @@ The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner and its source, from the `signoff run` of both configurations in one `.ci/run` of commit bcac9f1. The table below is its summary at the worst corner. In every bench the RGC core is its layout, extracted by Magic with capacitance only, and the other leaves are schematics with estimated wire loads and junction areas. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit eab612e, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell is drawn, and in every bench each leaf is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
-| row | limit | tt | worst corner | from | bench |
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| transimpedance at 20 MHz | at least 66 dBohm | 75.3 | 73.5 (ff_cold) | ac |
+| -3 dB bandwidth | at least 180 MHz | 246 | 202 (ss_hot) | ac |
+| booster loop phase margin, whole receiver | at least 50 deg | 61.3 | 58.9 (ff_cold) | loop |
+| booster loop phase margin, core alone (`signoff/rgc.toml`) | at least 50 deg | 60.4 | 57.8 (ff_cold) | loop |
+| input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 131 | 134 (ss_hot) | noise |
+| eye height, 10 uA and 500 uA | at least 50 % | 79.6, 87.3 | 74.4 (ff_cold, 10 uA) | eye |
+| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.96, 0.94 | 0.93 (ss_hot, 500 uA) | eye |
+| offset after trim | at most 6 mV | 0.40 | 0.48 (ff_cold) | calibration |
+| offset after trim, 10 mismatch samples at tt | at most 6 mV | 0.61 (worst sample) | | calibration |
+| offset after trim, 10 mismatch samples at ss_cold (own row) | at most 6 mV | | 2.35 (worst sample) | calibration |
+| offset before trim, reported | | -0.87; sigma 9.7 over 10 samples | -4.0 (ss_cold) | calibration |
+| calibration time, reported | | 1.58 us | | calibration |
+| comparator offset, sigma of 30 signed samples | at most 1.5 mV | 1.01 in the receiver, 1.05 alone (`signoff/comparator.toml`) | | comparator |
+| power, dark input | at most 4.5 mW | 1.55 | | power |
+| bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | system |
+| model transimpedance against the transistors | at most 10 % | 3.5 | | model |
+| model bandwidth against the transistors | at most 10 % | 4.8 | | model |
+| calibration logic bench, failures | 0 | 0 | | logic |
+| outputs unknown after reset | 0 | 0 | | logic |
+| routing and antenna violations | 0 | 0 | | flow |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 24.9, 0.18 | | flow |
+| input for a 1e-12 bit error ratio (stretch) | at most 2 uA pp | 3.12 | 3.39 (ff_cold), out of reach | model |
+| mid-band input resistance (stretch) | at most 60 ohm | 33.2 | 53.1 (ss_hot) | ac |
+
+The model rows come from the model, the logic rows from the RTL in Icarus and the flow rows from the routed logic. Each drawn leaf has a configuration of kind analog of its own, which runs DRC (the PDK's KLayout deck and Magic's full rules), LVS and extraction, and holds the leaf alone to one row at the four corners:
+
+| leaf | its own row | limit | tt | worst corner | size |
 |---|---|---|---|---|---|
-| transimpedance at 20 MHz | at least 66 dBohm | 75.3 | 73.4 (ff_cold) | extracted core | ac |
-| -3 dB bandwidth | at least 180 MHz | 265 | 214 (ss_hot) | extracted core | ac |
-| booster loop phase margin, whole receiver | at least 50 deg | 60.6 | 58.0 (ff_cold) | extracted core | loop |
-| booster loop phase margin, core alone (`signoff/rgc.toml`) | at least 50 deg | 60.2 | 57.5 (ff_cold) | extracted core | loop |
-| input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 133 | 135 (ss_hot) | extracted core | noise |
-| eye height, 10 uA and 500 uA | at least 50 % | 78.8, 86.6 | 73.8 (ff_cold, 10 uA) | extracted core | eye |
-| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.96, 0.95 | 0.93 (ss_hot, 500 uA) | extracted core | eye |
-| offset after trim | at most 6 mV | 0.33 | 1.27 (ss_cold) | extracted core | calibration |
-| offset after trim, 10 mismatch samples | at most 6 mV | 0.57 (worst sample) | | extracted core | calibration |
-| offset before trim, reported | | -0.18; sigma 7.2 over 10 samples | 6.5 (ss_cold) | extracted core | calibration |
-| calibration time, reported | | 1.26 us | | extracted core | calibration |
-| comparator offset, sigma of 30 signed samples | at most 1.5 mV | 0.83 | | schematic | comparator |
-| power, dark input | at most 4.5 mW | 1.58 | | extracted core | power |
-| bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | extracted core | system |
-| model transimpedance against the transistors | at most 10 % | 3.8 | | model | model |
-| model bandwidth against the transistors | at most 10 % | 0.6 | | model | model |
-| calibration logic bench, failures | 0 | 0 | | RTL in Icarus | logic |
-| outputs unknown after reset | 0 | 0 | | RTL in Icarus | logic |
-| routing and antenna violations | 0 | 0 | | routed logic | flow |
-| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 26.0, 0.18 | | routed logic | flow |
-| input for a 1e-12 bit error ratio (stretch) | at most 2 uA pp | 3.15 | 3.50 (ff_cold), out of reach | model | model |
-| mid-band input resistance (stretch) | at most 60 ohm | 32.5 | 53.0 (ss_hot) | extracted core | ac |
-| core area, reported | | 2376 um2 (54 x 44 um) | | layout | |
+| `rgc` | booster loop phase margin, core alone | at least 50 deg | 60.4 | 57.8 (ff_cold) | 54.0 x 56.0 um, 3024 um2 |
+| `rgc_filter` | larger bypass on-resistance, settle high | at most 20 kohm | 3.4 | 6.4 (ss_hot) | 91.2 x 61.2 um, 5581 um2 |
+| `bias` | worst line current error into a consumer unit | at most 10 % | 4.6 | 8.9 (ss_cold) | 35.6 x 22.8 um, 812 um2 |
+| `postamp` | gain at 20 MHz, single-ended in to differential out | at least 4.2 | 6.26 | 6.05 (ff_cold) | 66.4 x 84.0 um, 5576 um2 |
+| `trimdac` | worst DNL, and over 10 mismatch samples | at most 0.5 LSB | 0.036; 0.28 (worst sample) | 0.045 (ss_hot) | 91.4 x 49.1 um, 4483 um2 |
+| `buffer` | gain at 20 MHz | at least 0.75 | 0.868 | 0.849 (ss_hot) | 25.2 x 24.1 um, 607 um2 |
+| `comparator` | offset sigma of 30 signed samples, comparator alone | at most 1.5 mV | 1.05 | | 35.6 x 62.6 um, 2229 um2 |
 
-Both configurations end `SIGNOFF PASS`. The drawn core passes DRC (the PDK's KLayout deck and Magic's full rules) and LVS, and extraction adds 295 fF of wiring capacitance, of which about 46 fF sits on `in`. The input-resistance stretch row is met at every corner. The sensitivity row is out of reach in this architecture and stands in `signoff/pending` with its figure: the RGC's own noise sources alone would hold it above 2 uA pp at the narrowest band the bandwidth row allows (the analysis and three attempts are in `doc/failures.md`). The model's 3.15 uA pp at tt follows from 183 nA rms of noise at the decision (10 kHz to 3 GHz over the 20 MHz transimpedance), the trim residual of one part at three sigma (0.55 mV at the output, 0.09 uA at the input) and an eye factor of 0.87, most of whose loss is the 200 ns average's wander. The noise bench reads 158 to 204 nA to 3 GHz over the corners (ff_cold highest).
+The leaves cover 22300 um2 together (`doc/figures/leaves_layout.png`). Nothing up to metal1 lies under a MIM, because the kit's rule capm.10 forbids a MIM edge across those layers; neither deck that signoff runs checks it, so `make capm` does, and the pending list says so. Magic extracts about 0.1 fF/um2 of metal4-over-metal3 capacitance across each MIM that the top plate should shield (242 fF beside the 5 pF of C_avg), which is left in as a pessimistic figure.
 
-The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`). `make trim-yield` runs the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 0.82 mV, the signed offset after the trim has a mean of 0.02 mV and a sigma of 0.35 mV, and the model's offset spread before the trim (7.6 mV) sits beside the samples' 8.5 mV (`doc/trim_yield.md`).
+The sensitivity row is out of reach in this architecture and stands in `signoff/pending` with its figure: the RGC's own noise sources alone would hold it above 2 uA pp at the narrowest band the bandwidth row allows (the analysis and three attempts are in `doc/failures.md`). The model's 3.12 uA pp at tt follows from 181 nA rms of noise at the decision (10 kHz to 3 GHz over the 20 MHz transimpedance), the trim residual of one part at three sigma (0.55 mV at the output, 0.09 uA at the input) and an eye factor of 0.87, most of whose loss is the 200 ns average's wander. The noise bench reads 156 to 192 nA to 3 GHz over the corners (ff_cold highest). The model's bandwidth error grew from 0.6 to 4.8 % as the leaves were drawn (1.9 % at tt with every leaf a schematic). Part of it is that the model takes each extracted coupling capacitance as one to ground, where the differential lines, and the post-amplifier's input and output, swing against each other.
 
-The mismatch rows come from fixed seeds, and a change in the netlist deals every device a new draw. Over the sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15, 0.83, 0.66 and 0.83 mV, so its margin to 1.5 mV is smaller than one run suggests. Its offset no longer reaches the trimmed output: in the same 30 samples half the sum of the straight and the crossed offset has a sigma of 0.12 mV (comparator bench, `chopped_offset_mv`). Note also that each trim DAC bit is one device with `m` copies, and ngspice gives all copies one mismatch draw. The MSB's error is therefore that of one device, where 32 independent units would average theirs, so the trimmed offsets of the mismatch run are somewhat pessimistic for the DAC. `make gain-mismatch` moves the input resistance at tt from 30.5 to 39.6 ohm over its 10 samples, against 32.5 ohm without mismatch, so a part at ss_hot could read somewhat above the nominal 53 ohm.
+The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It takes every leaf's devices from its schematic and the wiring capacitance of every drawn leaf from its extraction. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`, from an earlier run on the schematic core). `make trim-yield` at commit feefe30 (the circuits and layouts of eab612e, whose later change only moved rail vias) ran the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 1.01 mV, the signed offset after the trim has a mean of 0.16 mV and a sigma of 0.35 mV, and the offset before the trim has a sigma of 8.3 mV (`doc/trim_yield.md`).
 
-At the crossed corners of `make crossed` (`doc/crossed_corners.md`) every row with a limit is met. The bandwidth is 226 to 293 MHz there, the noise to 180 MHz at most 144 nA (sf_hot) and the input resistance at most 49 ohm (fs_hot). At the 500 uA peak M5 stays saturated at every locked and crossed corner, by 8 mV at ss_hot and 21 mV at fs_hot (`make op`, schematic).
+The trim's settle phase is sixteen clock cycles (640 ns). With eight, 3 to 7 of 10 mismatch samples at ss_cold ended 12 to 29 mV off, because the bias lines start slowly there and the RGC output was still moving when `settle` fell. The calibration bench now has a row of its own for 10 mismatch samples at ss_cold.
+
+The mismatch rows come from fixed seeds, and a change in the netlist deals every device a new draw. Over the sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15, 0.83, 0.66, 0.83, 1.01 and 1.05 mV, so its margin to 1.5 mV is smaller than one run suggests. Its offset no longer reaches the trimmed output: half the sum of the straight and the crossed offset has a sigma of about 0.12 mV, the resolution of the bench's ramp (comparator bench, `chopped_offset_mv`). Every trim DAC unit and the half unit are separate devices, so each draws its own mismatch. `make gain-mismatch` moved the input resistance at tt from 30.5 to 39.6 ohm over its 10 samples in an earlier run, against 32.5 ohm without mismatch, so a part at ss_hot could read somewhat above the nominal 53 ohm.
+
+At the crossed corners of `make crossed` at commit feefe30 (`doc/crossed_corners.md`) every row with a limit is met. The bandwidth is 218 to 268 MHz there, the noise to 180 MHz at most 140 nA (ff_hot_low_supply) and the input resistance at most 47 ohm (fs_hot). At the 500 uA peak M5 stays saturated at every locked and crossed corner, by 8 mV at ss_hot and 20 mV at fs_hot (`make op`, schematic).
 
 ## Sign-off
 
@@ -83,7 +99,7 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `make figures` | redraws `doc/figures/leaves_layout.png` from the layouts with KLayout (`$PYTHON_EXE` must have the klayout module) |
 | `make model` | the model bench at one corner (`CORNER=tt` by default), with the transistors' ac run beside it |
 | `make rin-sweep` | input resistance against the width of the booster and of M5, transistors and model, into `doc/rin_sweep.md` |
-| `make trim-yield` | the calibration bench over 100 fixed-seed mismatch samples at tt with the model beside it, into `doc/trim_yield.md` (about 16 minutes on three cores) |
+| `make trim-yield` | the calibration bench over 100 fixed-seed mismatch samples at tt with the model beside it, into `doc/trim_yield.md` (about 40 minutes on three cores) |
 | `make logic` | the calibration logic's search bench and reset test in Icarus |
 | `make flow` | the calibration logic through the stock OpenROAD flow on sky130hd (about 3 minutes) |
 | `make datasheet RUN="..."` | rewrites `doc/datasheet.md` and its plots from the last `make signoff`, naming that run |
