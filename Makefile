@@ -55,12 +55,10 @@ capm: layout
 	done
 
 # layout picture for the docs, committed
-FIGURE_CELLS := rgc rgc_filter bias postamp trimdac buffer comparator
-
 figures: doc/figures/leaves_layout.png
 
-doc/figures/leaves_layout.png: $(FIGURE_CELLS:%=build/layout/%.gds) tools/layout_png.py
-	$(PYTHON_EXE) tools/layout_png.py $@ $(FIGURE_CELLS:%=build/layout/%.gds)
+doc/figures/leaves_layout.png: $(CELLS:%=build/layout/%.gds) tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $@ $(CELLS:%=build/layout/%.gds)
 
 rtl: build/rtl/calibration.vvp
 

@@ -98,11 +98,11 @@ corners (the mismatch rows at tt).
 
 | cell | row | limit | tt | worst corner | verdict |
 |---|---|---|---|---|---|
+| `bias` | worst deviation from 10 uA of the nbias, ntail and pbias lines, each into one replica consumer unit with its drain held where the consumers sit | at most 10 % | 4.648 | 8.868 (ss_cold) | PASS |
+| `bias` | bounding box of the drawn bias tree, reported | reported | 811.7 (the bounding box of bias) |  | PASS |
 | `rgc` | booster loop of the drawn RGC core alone, broken at the booster output, with the photodiode model at its input and the post-amplifier input as its load | at least 50 deg | 60.38 | 57.8 (ff_cold) | PASS |
 | `rgc_filter` | larger of the two bypass gates' on-resistances with settle high, each read as the 1 kHz impedance across its filter resistor at the level that the bias leaf or the RGC core's reference sets, so that R_on times 1.5 pF stays under a tenth of the 320 ns settle phase | at most 20 kohm | 3.409 | 6.397 (ss_hot) | PASS |
 | `rgc_filter` | bounding box of the drawn bias filters, reported | reported | 5581 (the bounding box of rgc_filter) |  | PASS |
-| `bias` | worst deviation from 10 uA of the nbias, ntail and pbias lines, each into one replica consumer unit with its drain held where the consumers sit | at most 10 % | 4.648 | 8.868 (ss_cold) | PASS |
-| `bias` | bounding box of the drawn bias tree, reported | reported | 811.7 (the bounding box of bias) |  | PASS |
 | `postamp` | gain at 20 MHz from in, single-ended, to outp - outn of the drawn post-amplifier alone, driven by the RGC core and loaded by the trim DAC and the buffer | at least 4.2 V/V | 6.257 | 6.055 (ff_cold) | PASS |
 | `postamp` | bounding box of the drawn post-amplifier, reported | reported | 5576 (the bounding box of postamp) |  | PASS |
 | `trimdac` | worst \|step / mean step - 1\| over the 63 code transitions, DAC alone into the post-amplifier and buffer. Below half a step the DAC is also monotonic | at most 0.5 LSB | 0.03637 | 0.04456 (ss_hot) | PASS |
@@ -173,5 +173,4 @@ The input resistance against booster width is in `doc/rin_sweep.md` (make rin-sw
 
 ![layout of the drawn leaves](figures/leaves_layout.png)
 
-The drawn leaves at one scale, from the left: `rgc`, `rgc_filter`, `bias`, `postamp`, `trimdac`,
-`buffer` and `comparator`.
+The drawn leaves at one scale, from the left: `bias`, `rgc`, `rgc_filter`, `postamp`, `trimdac`, `buffer`, `comparator`.
