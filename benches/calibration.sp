@@ -9,9 +9,13 @@ vsupply supply vss pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5
 ipd pd vss dc 0
 
+* awake, and no limiting amplifier on the outputs
+vpowerdown powerdown vss 0
+vdata_raw data_raw vss 0
+
 .control
 set num_threads=1
-save v(vdd) v(outp) v(outn) v(done) v(compare) v(xdut.xopen.rgc_out) v(xdut.xopen.xpostamp.avg)
+save v(vdd) v(outp) v(outn) v(swap) v(compare) v(xdut.xopen.rgc_out) v(xdut.xopen.xpostamp.avg)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 tran 0.2n 1.97u 0 0.2n uic
 let diff = v(outp) - v(outn)
@@ -23,17 +27,17 @@ meas tran first_compare when v(compare)=$&threshold rise=1
 meas tran untrimmed find diff at=first_compare
 meas tran average_lag find average_error at=first_compare
 
-* trimmed: averaged from 60 to 100 ns after done
-meas tran done_at when v(done)=$&threshold rise=1
-let hold_start = done_at + 60n
-let hold_stop = done_at + 100n
+* trimmed: averaged from 60 to 100 ns after the front-end searches end, where swap falls
+meas tran searched_at when v(swap)=$&threshold fall=1
+let hold_start = searched_at + 60n
+let hold_stop = searched_at + 100n
 meas tran trimmed avg diff from=$&hold_start to=$&hold_stop
 let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0) + v(half) / 2) / v(vdd)
 meas tran final_code find code at=$&hold_stop
 
 let untrimmed_mv = untrimmed * 1e3
 let offset_mv = abs(trimmed) * 1e3
-let time_us = (done_at - 220n) * 1e6
+let time_us = (searched_at - 220n) * 1e6
 let average_lag_mv = average_lag * 1e3
 echo "untrimmed_mv = $&untrimmed_mv"
 echo "offset_mv = $&offset_mv"
