@@ -2,7 +2,7 @@
 * The bleed and vcp filters are their schematic leaf; every other consumer is its gate as a kit device.
 .include $ROOT/build/xschem/rgc_filter.spice
 
-xdut vdd vss iref nbias ntail pbias vcn vcp bias
+xdut vdd vss iref nbias ntail pbias vcn vcp vss bias
 
 vsupply supply vss dc {vdd} pwl(0 0 100n {vdd})
 rsupply supply vdd 0.5

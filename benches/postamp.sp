@@ -11,9 +11,9 @@
 .include $ROOT/benches/include/midcode.sp
 
 xdut vdd vss rgc_out pa_p pa_n ntail settle postamp
-xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate gate5 gate5 rgc
+xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate gate5 gate5 vss rgc
 xfilter vdd vss pbias sink_ref settle bleed_gate sink_gate vcp vcp_filtered rgc_filter
-xbias vdd vss iref nbias ntail pbias vcn vcp bias
+xbias vdd vss iref nbias ntail pbias vcn vcp vss bias
 xtrimdac vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias half trimdac
 xbuffer vdd vss pa_p pa_n outp outn nbias buffer
 

@@ -6,8 +6,8 @@
 .include $ROOT/build/xschem/postamp.spice
 
 xdut vdd vss pbias sink_ref settle bleed_gate sink_gate vcp vcp_filtered rgc_filter
-xbias vdd vss iref nbias ntail pbias vcn vcp bias
-xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate gate5 gate5 rgc
+xbias vdd vss iref nbias ntail pbias vcn vcp vss bias
+xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate gate5 gate5 vss rgc
 xload vdd vss rgc_out pa_p pa_n ntail settle postamp
 vground vss 0 0
 

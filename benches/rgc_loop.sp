@@ -4,8 +4,8 @@
 .include $ROOT/build/xschem/rgc_filter.spice
 .include $ROOT/build/xschem/postamp.spice
 
-xdut vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate boost gate5 rgc
-xbias vdd vss iref nbias ntail pbias vcn vcp bias
+xdut vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate boost gate5 vss rgc
+xbias vdd vss iref nbias ntail pbias vcn vcp vss bias
 xfilter vdd vss pbias sink_ref settle bleed_gate sink_gate vcp vcp_filtered rgc_filter
 xload vdd vss rgc_out pa_p pa_n ntail settle postamp
 vground vss 0 0

@@ -4,7 +4,7 @@
 .include $ROOT/build/xschem/buffer.spice
 
 xdut vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias half trimdac
-xbias vdd vss iref nbias ntail pbias vcn vcp bias
+xbias vdd vss iref nbias ntail pbias vcn vcp vss bias
 xpostamp vdd vss rgc_out pa_p pa_n ntail settle postamp
 xbuffer vdd vss pa_p pa_n outp outn nbias buffer
 

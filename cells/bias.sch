@@ -90,3 +90,49 @@ C {lab_pin.sym} 1980 100 0 0 {name=l50 sig_type=std_logic lab=vcnmid}
 C {lab_pin.sym} 2020 130 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 100 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {replica of one M1 finger} 2060 60 0 0 0.2 0.2 {}
+T {power-down} 2300 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=Mpd_inv_p W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -230 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 -200 0 0 {name=l54 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2420 -170 0 0 {name=l55 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2420 -200 0 0 {name=l56 sig_type=std_logic lab=vdd}
+T {inverter for the pull-up gates, W=1 to share the switches' finger rows} 2460 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=Mpd_inv_n W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -130 0 0 {name=l57 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2380 -100 0 0 {name=l58 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2420 -70 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 -100 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=Mpbias_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -230 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 -200 0 0 {name=l62 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2820 -170 0 0 {name=l63 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2820 -200 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {pull-ups, small since a line without current only needs holding} 2860 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -100 0 0 {name=Mvcp_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -130 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 -100 0 0 {name=l66 sig_type=std_logic lab=pd_b}
+C {lab_pin.sym} 2820 -70 0 0 {name=l67 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2820 -100 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -200 0 0 {name=Mnbias_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -230 0 0 {name=l69 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3180 -200 0 0 {name=l70 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3220 -170 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 -200 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {pull-downs, as small as the pull-ups} 3260 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -100 0 0 {name=Mntail_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -130 0 0 {name=l73 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 3180 -100 0 0 {name=l74 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3220 -70 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=Mvcn_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l77 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3180 0 0 0 {name=l78 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3220 30 0 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 0 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=Miref_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {iref too, so that a reference still leaking when off cannot bias Mpleg against Mpbias_off} 3260 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 70 0 0 {name=l81 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 3180 100 0 0 {name=l82 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 3220 130 0 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 100 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=pd}

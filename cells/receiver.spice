@@ -7,18 +7,18 @@
 * receiver_open leaves the booster loop open between boost and gate5 for the loop
 * bench; receiver joins them.
 
-.subckt receiver vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision
-xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision gate5 gate5
+.subckt receiver vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd
+xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd gate5 gate5
 + receiver_open
 * strap between the two pins, side by side on one edge of rgc, 5 um
 cw_gate5 gate5 vss 1f
 .ends
 
-.subckt receiver_open vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision
+.subckt receiver_open vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd
 + boost gate5
 
-xbias vdd vss iref nbias ntail pbias vcn vcp bias
-xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate boost gate5 rgc
+xbias vdd vss iref nbias ntail pbias vcn vcp pd bias
+xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate boost gate5 pd rgc
 xrgc_filter vdd vss pbias sink_ref settle bleed_gate sink_gate vcp vcp_filtered rgc_filter
 xpostamp vdd vss rgc_out pa_p pa_n ntail settle postamp
 xtrimdac vdd vss code0 code1 code2 code3 code4 code5 pa_p pa_n nbias half trimdac
@@ -48,6 +48,7 @@ cw_vcn vcn vss 32f
 cw_vcp vcp vss 32f
 * logic lines from the calibration block, 100 um each
 cw_settle settle vss 22f
+cw_pd pd vss 22f
 cw_compare compare vss 22f
 cw_swap swap vss 22f
 cw_half half vss 22f

@@ -30,8 +30,9 @@ C {sky130_fd_pr/nfet_01v8.sym} -1800 200 0 0 {name=Mref_leg W=8 L=1 nf=4 mult=1 
 T {four nbias units} -1630 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -480 0 0 {name=Mbleed W=48 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {12 pbias units (W=4 L=1), 120 uA} 1870 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -300 0 0 {name=RG L=3.5 model=res_high_po_0p69 spiceprefix=X mult=1}
-T {2 k, below C_out/(gm6 C_gs6): less peaking, half the noise} 1760 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1700 -300 0 0 {name=RG L=3.1 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {2 k with Mrg_top_p, below C_out/(gm6 C_gs6): less peaking, half the noise.
+L cut from 3.5 um by the 185 ohm of Mrg_top_p at tt} 1760 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 700 300 0 0 {name=Rdeg_sink L=22.75 model=res_high_po_0p69 spiceprefix=X mult=10}
 T {ten units of 11.2 k, 1.1 k, degenerates the sink for noise} 760 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} -1600 360 0 0 {name=Rdeg_ref L=22.75 model=res_high_po_0p69 spiceprefix=X mult=2}
@@ -99,7 +100,7 @@ C {lab_pin.sym} 1720 -450 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 1720 -510 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1680 -480 0 0 {name=l51 lab=bleed_gate}
 C {lab_pin.sym} 1720 -480 0 1 {name=l52 lab=vdd}
-C {lab_pin.sym} 1700 -330 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1700 -330 0 1 {name=l77 lab=rg_top}
 C {lab_pin.sym} 1700 -270 0 1 {name=l78 lab=gate6}
 C {lab_pin.sym} 1680 -300 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 700 270 0 1 {name=l86 lab=sink_source}
@@ -116,3 +117,29 @@ C {ipin.sym} -1500 -240 0 0 {name=p10 lab=bleed_gate}
 C {iopin.sym} -1500 -200 0 0 {name=p11 lab=boost}
 C {iopin.sym} -1500 -160 0 0 {name=p12 lab=gate5}
 T {loop break, joined by the level above} -1460 -180 0 0 0.2 0.2 {}
+T {power-down} 2400 -600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -480 0 0 {name=Mshunt W=16 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {keeps in above -40 mV with 500 uA of light (76 ohm at ss_hot)} 2560 -490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 -510 0 1 {name=l110 lab=in}
+C {lab_pin.sym} 2480 -480 0 0 {name=l111 lab=pd}
+C {lab_pin.sym} 2520 -450 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 2520 -480 0 1 {name=l113 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -300 0 0 {name=Mgate5_off W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {discharges Cc and turns off M5 and the clamp} 2560 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 -330 0 1 {name=l114 lab=gate5}
+C {lab_pin.sym} 2480 -300 0 0 {name=l115 lab=pd}
+C {lab_pin.sym} 2520 -270 0 1 {name=l116 lab=vss}
+C {lab_pin.sym} 2520 -300 0 1 {name=l117 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -120 0 0 {name=Mrg_top_p W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {185 ohm at tt in series with RG} 2560 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 -150 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 2480 -120 0 0 {name=l119 lab=pd}
+C {lab_pin.sym} 2520 -90 0 1 {name=l120 lab=rg_top}
+C {lab_pin.sym} 2520 -120 0 1 {name=l121 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 60 0 0 {name=Mrg_top_n W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls the M6 gate to vss through RG} 2560 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 30 0 1 {name=l122 lab=rg_top}
+C {lab_pin.sym} 2480 60 0 0 {name=l123 lab=pd}
+C {lab_pin.sym} 2520 90 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 2520 60 0 1 {name=l125 lab=vss}
+C {ipin.sym} -1500 -120 0 0 {name=p13 lab=pd}

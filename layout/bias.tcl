@@ -227,10 +227,99 @@ vwire metal3 $vcp_x $link_y [expr {$top - 0.2}] 0.4
 vwire metal1 [expr {$xc3 - 0.89}] $yq $vdd_y 0.23
 vwire metal1 [expr {$xc1 + 0.965}] $yq $vdd_y 0.23
 
+# Power-down switches in the gap between the two mirror rows, separate-diffusion fingers of
+# W=1 L=0.15 on a 1.05 um pitch with strips 0.24 um either side of the gate. Pads alternate,
+# below the row on even fingers and above it on odd ones. Sources take their via1 0.25 um below
+# the row centre and drains 0.25 um above it.
+proc switch_finger {x nf k} {
+    return [expr {$x + ($k - ($nf - 1) / 2.0) * 1.05}]
+}
+
+# pull-downs: Mpd_inv_n, Mnbias_off, Mntail_off, Mvcn_off, Miref_off
+set xs 9.5
+set ys 7.0
+place pull_downs sky130_fd_pr__nfet_01v8 $xs $ys w 1 l 0.15 nf 5 doverlap 0 viagr 100
+set pd_low [expr {$ys - 0.775}]
+set pd_high [expr {$ys + 0.775}]
+set source_y [expr {$ys - 0.25}]
+set drain_y [expr {$ys + 0.25}]
+set drains {}
+for {set k 0} {$k < 5} {incr k} {
+    set x [switch_finger $xs 5 $k]
+    via via1 [expr {$x - 0.24}] $source_y 0.26 0.32
+    via via1 $x [expr {$k % 2 == 0 ? $pd_low : $pd_high}] 0.32 0.26
+    set drain [expr {$x + 0.24}]
+    via via1 $drain $drain_y 0.26 0.32
+    via via2 $drain $drain_y 0.4 0.4
+    lappend drains $drain
+}
+lassign $drains pd_b_x nbias_off_x ntail_off_x vcn_off_x iref_off_x
+set ring_s [expr {$xs + 2.91}]
+hwire metal2 $source_y [expr {[switch_finger $xs 5 0] - 0.24}] $ring_s 0.26
+via via1 $ring_s $source_y 0.26 0.32
+vwire metal2 $ring_s $ground_y $source_y 0.4
+
+# pull-ups and the inverter's PMOS: Mpbias_off, Mpd_inv_p, Mvcp_off
+set yu 11.2
+place pull_ups sky130_fd_pr__pfet_01v8 $xs $yu w 1 l 0.15 nf 3 doverlap 0 viagl 100
+set pd_b_y [expr {$yu - 0.82}]
+set pd_top [expr {$yu + 0.82}]
+set supply_s [expr {$yu + 0.25}]
+set out_y [expr {$yu - 0.25}]
+set px0 [switch_finger $xs 3 0]
+set px1 [switch_finger $xs 3 1]
+set px2 [switch_finger $xs 3 2]
+foreach x [list $px0 $px1 $px2] {
+    via via1 [expr {$x - 0.24}] $supply_s 0.26 0.32
+    via via1 [expr {$x + 0.24}] $out_y 0.26 0.32
+}
+via via1 $px0 $pd_b_y 0.32 0.26
+via via1 $px2 $pd_b_y 0.32 0.26
+via via1 $px1 $pd_top 0.32 0.26
+set ring_u [expr {$xs - 1.86}]
+hwire metal2 $supply_s $ring_u [expr {$px2 - 0.24}] 0.26
+via via1 $ring_u $supply_s 0.26 0.32
+vwire metal1 $ring_u $yu 13.3 0.23
+via via1 $ring_u 13.3 0.26 0.32
+vwire metal2 $ring_u 13.3 $supply_y 0.4
+
+# pd_b: inverter drains to the pull-up gates
+vwire metal3 $pd_b_x $drain_y $pd_b_y 0.4
+via via2 $pd_b_x $pd_b_y 0.4 0.4
+hwire metal2 $pd_b_y $pd_b_x $px2 0.3
+vwire metal2 [expr {$px1 + 0.24}] $pd_b_y $out_y 0.3
+
+# pd from the west edge to every gate
+set pd_x 5.5
+set pd_y 9.0
+hwire metal2 $pd_low $pd_x [switch_finger $xs 5 4] 0.3
+hwire metal2 $pd_high $pd_x [switch_finger $xs 5 3] 0.3
+vwire metal2 $pd_x $pd_low $pd_top 0.3
+hwire metal2 $pd_top $pd_x $px1 0.3
+hwire metal2 $pd_y [expr {$left + 0.15}] $pd_x 0.3
+
+# switched lines out to their columns
+hwire metal2 $out_y $pbias_x [expr {$px0 + 0.24}] 0.3
+via via2 $pbias_x $out_y 0.4 0.4
+set vcp_jog 12.6
+hwire metal2 $out_y [expr {$px2 + 0.24}] $vcp_jog 0.3
+vwire metal2 $vcp_jog $link_y $out_y 0.3
+hwire metal2 $link_y $vcp_jog $vcp_leg
+vwire metal3 $iref_off_x $iref_y $drain_y 0.4
+via via2 $iref_off_x $iref_y 0.4 0.4
+hwire metal2 $iref_y [finger $xn 9 4] $iref_off_x 0.3
+foreach {x y column} [list $vcn_off_x 13.4 $vcn_x $ntail_off_x 14.1 $ntail_x $nbias_off_x 14.8 $nbias_x] {
+    vwire metal3 $x $drain_y $y 0.4
+    via via2 $x $y 0.4 0.4
+    hwire metal2 $y $x $column
+    via via2 $column $y 0.4 0.4
+}
+
 # ports
 label_port vdd metal1 $left $vdd_y
 label_port vss metal1 $left $vss_y
 label_port iref metal2 [expr {$left + 0.15}] $iref_y
+label_port pd metal2 [expr {$left + 0.15}] $pd_y
 label_port nbias metal3 $nbias_x [expr {$top - 0.2}]
 label_port pbias metal3 $pbias_x [expr {$top - 0.2}]
 label_port ntail metal3 $ntail_x [expr {$top - 0.2}]

@@ -187,11 +187,9 @@ tap_columns [pick $cols {1 3}] $out_y
 hwire metal2 $out_y [lindex $cols 1] [lindex [columns $x5 0.15 16] 0]
 hwire metal2 $low_y 26.0 [lindex [columns $x5 0.15 16] 7]
 set xg 23.0
-place rg sky130_fd_pr__res_high_po_0p69 $xg 25.6 l 3.5
+place rg sky130_fd_pr__res_high_po_0p69 $xg 25.6 l 3.1
 rect metal1 [expr {$xg - 0.295}] 20.5 [lindex $cols 3] [expr {$y5 - 2.06}]
 rect metal1 [expr {$xg - 0.295}] 20.5 [expr {$xg + 0.295}] 22.2
-hwire metal1 28.4 $xg 26.0 0.5
-stack 26.0 28.4 1 3
 via via2 26.0 $low_y 0.4 0.4
 vwire metal3 26.0 $low_y $vdd_y 0.4
 via via2 26.0 $vdd_y 0.4 0.6
@@ -311,6 +309,96 @@ hwire metal1 $pad 3.0 [lindex $cols 8] 0.23
 via via1 3.0 $pad
 rect metal1 [expr {$xr - 0.5}] [expr {$yp + 2.715}] [expr {$xr + 0.5}] $vdd_y
 
+# Power-down. The pd line enters on metal2 at the east edge and runs west below M5.
+set pd_y 16.0
+set pd_west 21.9
+hwire metal2 $pd_y $pd_west [expr {$right - 0.2}]
+
+# Mshunt beside the mirror's east ring, its drains on the in column. Fingers of W=4 at
+# 0.48 um: pads above on the odd fingers and below on the even ones, joined east of the
+# diffusion where a stack clears the strips.
+set xs 51.35
+set ys 10.0
+place shunt sky130_fd_pr__nfet_01v8 $xs $ys w 4 l 0.15 nf 4 viagl 100
+set cols [columns $xs 0.15 4]
+tap_columns [pick $cols {1 3}] [expr {$ys + 1.0}]
+tap_columns [pick $cols {0 2 4}] [expr {$ys - 1.0}]
+hwire metal2 [expr {$ys + 1.0}] [lindex $cols 1] [lindex $cols 3]
+via via2 $in_x [expr {$ys + 1.0}] 0.4 0.4
+set ring_s [expr {$xs - 1.53}]
+hwire metal2 [expr {$ys - 1.0}] $ring_s [lindex $cols 4]
+via via1 $ring_s [expr {$ys - 1.0}] 0.26 0.32
+rect metal1 [expr {$mx + $ring - 0.115}] 8.3 [expr {$ring_s + 0.115}] 8.7
+set pd_x 52.9
+foreach {side first} {1 1 -1 0} {
+    set pad [expr {$ys + $side * 2.275}]
+    hwire metal1 $pad [expr {$xs + ($first - 1.5) * 0.48}] $pd_x 0.23
+    stack $pd_x $pad 1 3
+}
+vwire metal3 $pd_x [expr {$ys - 2.275}] $pd_y 0.4
+via via2 $pd_x $pd_y 0.4 0.4
+
+# Mgate5_off between the mirror and RG, its ring on the mirror's west ring strap
+set xo 23.8
+set yo 17.6
+place gate5_off sky130_fd_pr__nfet_01v8 $xo $yo w 1 l 0.15 nf 1 viagl 100
+# the spare top pad widened to the metal1 area rule
+hwire metal1 [expr {$yo + 0.775}] [expr {$xo - 0.1}] [expr {$xo + 0.1}] 0.23
+set ring_o [expr {$xo - 0.79}]
+rect metal1 [expr {$ring_o - 0.115}] [expr {$yo - 0.15}] [expr {$xo - 0.105}] [expr {$yo + 0.15}]
+rect metal1 [expr {$mx - $ring - 0.115}] 15.1 [expr {$ring_o + 0.115}] 16.5
+via via1 $xo [expr {$yo - 0.775}] 0.32 0.26
+vwire metal2 $xo $pd_y [expr {$yo - 0.775}] 0.3
+via via1 [expr {$xo + 0.22}] $yo 0.26 0.32
+hwire metal2 $yo [expr {$xo + 0.22}] 30.85 0.3
+vwire metal2 30.85 $yo $gate_bottom 0.3
+via via1 30.85 $gate_bottom 0.32 0.32
+
+# pd up the west side of RG to the inverter that drives RG's top
+vwire metal3 $pd_west $pd_y 35.5 0.4
+via via2 $pd_west $pd_y 0.4 0.4
+via via2 $pd_west 35.5 0.4 0.4
+
+# Mrg_top_p between the two PMOS rows, sources on its top ring, gates joined down its east ring
+set xq 18.4
+set yq 33.9
+place rg_top_p sky130_fd_pr__pfet_01v8 $xq $yq w 5 l 0.15 nf 4 viagt 100
+set cols [columns $xq 0.15 4]
+set rg_top_y [expr {$yq - 1.0}]
+tap_columns [pick $cols {0 2 4}] [expr {$yq + 1.0}]
+tap_columns [pick $cols {1 3}] $rg_top_y
+hwire metal2 [expr {$yq + 1.0}] [lindex $cols 0] [lindex $cols 4] 0.3
+vwire metal1 [lindex $cols 0] [expr {$yq + 2.5}] [expr {$yq + 3.33}] 0.23
+vwire metal1 $xq [expr {$yq + 3.33}] $vdd_y 0.3
+set gates_x [expr {$xq + 1.53}]
+hwire metal1 [expr {$yq - 2.82}] [expr {$xq - 0.72}] $gates_x 0.23
+hwire metal1 [expr {$yq + 2.82}] [expr {$xq - 0.24}] $gates_x 0.23
+vwire metal1 $gates_x [expr {$yq - 2.82}] [expr {$yq + 2.82}] 0.23
+hwire metal2 35.5 $gates_x $pd_west 0.3
+via via1 $gates_x 35.5 0.26 0.32
+
+# Mrg_top_n west of it, its ring down to the degeneration ring
+set xn 14.4
+place rg_top_n sky130_fd_pr__nfet_01v8 $xn $rg_top_y w 1 l 0.15 nf 1 viagr 100
+hwire metal1 [expr {$rg_top_y - 0.775}] [expr {$xn - 0.1}] [expr {$xn + 0.1}] 0.23
+set ring_n [expr {$xn + 0.79}]
+rect metal1 [expr {$xn + 0.105}] [expr {$rg_top_y - 0.15}] [expr {$ring_n + 0.115}] [expr {$rg_top_y + 0.15}]
+vwire metal1 $ring_n 29.5 $rg_top_y 0.23
+set rdeg_ring [expr {$rx + $rw / 2.0 - 0.265}]
+hwire metal1 29.5 $ring_n $rdeg_ring 0.3
+vwire metal1 $rdeg_ring 28.9 29.5 0.23
+via via1 [expr {$xn - 0.22}] $rg_top_y 0.26 0.32
+via via1 $xn [expr {$rg_top_y + 0.775}] 0.32 0.26
+hwire metal2 [expr {$rg_top_y + 0.775}] $xn $gates_x 0.3
+via via1 $gates_x [expr {$rg_top_y + 0.775}] 0.26 0.32
+
+# rg_top: both drains to the top of RG
+set rg_top_x 21.0
+hwire metal2 $rg_top_y [expr {$xn - 0.22}] $rg_top_x 0.3
+vwire metal2 $rg_top_x 28.0 $rg_top_y 0.3
+hwire metal2 28.0 $rg_top_x $xg 0.3
+via via1 $xg 28.0 0.32 0.32
+
 # ports
 label_port vdd metal1 $left $vdd_y
 label_port vss metal1 $left $vss_y
@@ -324,5 +412,6 @@ label_port sink_gate metal3 $sink_gate_x $bottom
 label_port bleed_gate metal3 30.355 $top
 label_port boost metal3 46.6 $top
 label_port gate5 metal3 40.9 $top
+label_port pd metal2 $right $pd_y
 
 write_cell rgc

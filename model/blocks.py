@@ -19,6 +19,9 @@ DEVICES = {
     "clamp": ("xrgc.xmclamp", "nfet_01v8_lvt"),
     "sink": ("xrgc.xmsink", "nfet_01v8"),
     "bleed": ("xrgc.xmbleed", "pfet_01v8"),
+    # power-down switches in series with R_G and across in
+    "rg_top_switch": ("xrgc.xmrg_top_p", "pfet_01v8"),
+    "shunt": ("xrgc.xmshunt", "nfet_01v8"),
     "pair": ("xpostamp.xmin", "nfet_01v8_lvt"),
     "pair_ref": ("xpostamp.xmref", "nfet_01v8_lvt"),
     "tail": ("xpostamp.xmtail", "nfet_01v8"),
@@ -189,7 +192,7 @@ def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
         f".include {folder / 'receiver_schematic.spice'}",
         f".include {ROOT / 'benches/include/frontend.sp'}",
         f".include {ROOT / 'benches/include/midcode.sp'}",
-        "xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision"
+        "xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision vss"
         " gate5 gate5 receiver_schematic",
         "vsupply vdd 0 {vdd}",
         "rsettle settle vss 1k",

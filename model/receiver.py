@@ -134,7 +134,8 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
     def resistance(name):
         return figures[f"{name}.r_head"] + figures[f"{name}.r_body"]
 
-    r_g = resistance("r_g")
+    # the power-down switch at R_G's top conducts in series with it
+    r_g = resistance("r_g") + 1.0 / device["rg_top_switch"].gds
     r_load = resistance("r_load")
     r_avg = resistance("r_avg")
 
@@ -162,8 +163,9 @@ def from_blocks(figures, wiring, loads, noise_figures=None):
     c_out = (m5.c_db + m6.c_sb + clamp.c_sb + bleed.c_db + bleed.c_gd
              + pair.c_gd * (1.0 + postamp_gain / 2) + pair.c_gs / 2 + pair.c_gb
              + figures["r_avg.c_end1"] + loads.get("rgc_out", 0.0) + wiring.get("rgc_out", 0.0))
+    shunt = device["shunt"]
     c_in = (m5.c_sb + m5.c_gb + m1.c_gg + m2.c_gg + sink.c_db + sink.c_gd
-            + loads.get("in", 0.0) + wiring.get("in", 0.0))
+            + shunt.c_db + shunt.c_gd + loads.get("in", 0.0) + wiring.get("in", 0.0))
     c_boost = (figures["c_boost"] + m3.c_db + m3.c_gd + m4.c_db + m4.c_gd + clamp.c_gd + clamp.c_gb
                + wiring.get("boost", 0.0) + wiring.get("gate5", 0.0) + loads.get("gate5", 0.0))
     c_gate6 = m6.c_gd + m6.c_gb + figures["r_g.c_end0"] + wiring.get("xrgc.gate6", 0.0)
