@@ -4,7 +4,7 @@
 .include $ROOT/benches/include/midcode.sp
 .include $ROOT/build/stim/eye.sp
 
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision vss receiver
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision vss pbias receiver
 
 vsupply vdd 0 {vdd}
 vsettle settlesrc vss pwl(0 {vdd} 300n {vdd} 300.2n 0)

@@ -3,7 +3,7 @@
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/midcode.sp
 
-xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision vss receiver
+xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision vss pbias receiver
 
 vsupply vdd 0 {vdd}
 rsettle settle vss 1k

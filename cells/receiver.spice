@@ -8,14 +8,15 @@
 * bench; receiver joins them.
 
 .subckt receiver vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd
-xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd gate5 gate5
++ pbias
+xopen vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd pbias gate5 gate5
 + receiver_open
 * strap between the two pins, side by side on one edge of rgc, 5 um
 cw_gate5 gate5 vss 1f
 .ends
 
 .subckt receiver_open vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision pd
-+ boost gate5
++ pbias boost gate5
 
 xbias vdd vss iref nbias ntail pbias vcn vcp pd bias
 xrgc vdd vss in rgc_out nbias vcn vcp_filtered sink_ref sink_gate bleed_gate boost gate5 pd rgc

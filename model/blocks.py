@@ -193,7 +193,7 @@ def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
         f".include {ROOT / 'benches/include/frontend.sp'}",
         f".include {ROOT / 'benches/include/midcode.sp'}",
         "xdut vdd vss in outp outn iref code0 code1 code2 code3 code4 code5 half compare swap settle decision vss"
-        " gate5 gate5 receiver_schematic",
+        " pbias gate5 gate5 receiver_schematic",
         "vsupply vdd 0 {vdd}",
         "rsettle settle vss 1k",
         "ipd pd vss dc 0 ac 1",
