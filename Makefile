@@ -1,12 +1,14 @@
 # lilac-lumen build and test
 
 CELLS := bias rgc rgc_filter postamp trimdac buffer comparator
+# cells with a schematic and no layout yet: netlisted, but not in the layout picture or datasheet
+SCHEMATIC_CELLS := limamp
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold
 
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(SCHEMATIC_CELLS:%=build/xschem/%.spice)
 
 # benches' scripts run under signoff and need the same interpreter
 VENV := .venv
