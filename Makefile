@@ -140,7 +140,7 @@ gain-mismatch: all
 # the shortest bench of each block at the crossed corners of crossed/receiver.toml, outside CI
 CROSSED_JOBS ?= 4
 CROSSED_CORNERS := sf_cold sf_hot fs_cold fs_hot ff_hot_low_supply ss_cold_low_rc ff_cold_high_rc
-CROSSED_BENCHES := calibration ac loop noise power comparator op op_devices
+CROSSED_BENCHES := calibration ac loop noise power comparator op op_devices limamp
 # benches whose probes name schematic devices
 CROSSED_SCHEMATIC := op_devices
 CROSSED_LOGS := $(foreach corner,$(CROSSED_CORNERS),$(CROSSED_BENCHES:%=build/crossed/$(corner)/%.log))

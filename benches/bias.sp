@@ -63,8 +63,9 @@ xgate_m4 vdd vcp_filtered vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=30 nf=3 ad
 * the sink filter is not on a bias line: its input held where the RGC puts it
 vsink_ref sink_ref vss 0.97
 
-* settle high for the first 540 ns, as the calibration logic holds it, through a 1 kohm driver
-vsettle settle_drive vss dc 0 pwl(0 0 100n {vdd} 540n {vdd} 540.2n 0)
+* settle high for the first 860 ns, as the calibration logic holds it (16 cycles from reset
+* release at 220 ns), through a 1 kohm driver
+vsettle settle_drive vss dc 0 pwl(0 0 100n {vdd} 860n {vdd} 860.2n 0)
 rsettle settle_drive settle 1k
 
 .control
@@ -95,7 +96,7 @@ end
 
 * Settling into 1 % of the final current while settle is high. Charge from the filter
 * switches as settle falls moves pbias by about 1 % for a moment, which this leaves out.
-let settle_phase = time lt 535e-9
+let settle_phase = time lt 855e-9
 let nbias_error = abs(nbias_current / nbias_current[last] - 1) * settle_phase
 let ntail_error = abs(ntail_current / ntail_current[last] - 1) * settle_phase
 let pbias_error = abs(pbias_current / pbias_current[last] - 1) * settle_phase

@@ -1,5 +1,4 @@
 * limamp: gain, bandwidth, input capacitance and trimmed offset of the limiting amplifier alone
-.include $ROOT/build/xschem/limamp.spice
 
 xdut vdd vss inp inn ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 ltrim5 ltrim6 pd pbias data limamp
 

@@ -11,7 +11,7 @@ import sys
 
 import numpy
 
-from model import blocks, compression, link, noise, offset, receiver
+from model import blocks, compression, limamp, link, noise, offset, receiver
 
 BIT_ERROR_RATIO = 1e-12
 OFFSET_LIMIT = 6e-3
@@ -26,6 +26,33 @@ def transistor_ac(header, netlist, folder):
     title, body = deck.split("\n", 1)
     text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     return blocks.read_figures(blocks.run_ngspice(text, folder, "transistors"), TRANSISTOR_FIGURES)
+
+
+def limamp_bench(header, netlist, folder):
+    """The limiting amplifier's block bench itself, for its model to be compared with."""
+    deck = (blocks.ROOT / "benches/limamp.sp").read_text().replace("$ROOT", str(blocks.ROOT))
+    title, body = deck.split("\n", 1)
+    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return blocks.read_figures(blocks.run_ngspice(text, folder, "limamp_bench"), limamp.BENCH_FIGURES)
+
+
+def limamp_model(header, netlist, folder):
+    """The model at both ends of the input common mode, the worse of each figure."""
+    built = []
+    for common_mode in limamp.COMMON_MODES:
+        figures = blocks.read_figures(
+            blocks.run_ngspice(limamp.operating_point_deck(header, netlist, common_mode), folder,
+                               f"limamp_{common_mode * 1e3:.0f}mv"),
+            limamp.probes())
+        built.append(limamp.from_figures(figures))
+    return {
+        "gain_db": min(amplifier.gain_db() for amplifier in built),
+        "bw_mhz": min(amplifier.bandwidth_hz() for amplifier in built) / 1e6,
+        "cin_ff": max(amplifier.c_in for amplifier in built) * 1e15,
+        "step_mv": max(amplifier.step for amplifier in built) * 1e3,
+        "sigma_mv": max(amplifier.sigma for amplifier in built) * 1e3,
+        "range_sigmas": min(amplifier.range_sigmas() for amplifier in built),
+    }
 
 
 def large_signal(figures, chain, temperature):
@@ -151,6 +178,16 @@ def main():
     }
     for name, value in transistors.items():
         results[f"transistor_{name}"] = value
+
+    # the limiting amplifier, against its own block bench
+    amplifier = limamp_model(header, netlist, folder)
+    bench = limamp_bench(header, netlist, folder)
+    for name, value in amplifier.items():
+        results[f"limamp_{name}"] = value
+    for name in ("gain_db", "bw_mhz", "cin_ff", "step_mv"):
+        results[f"limamp_bench_{name}"] = bench[name]
+    results["limamp_gain_error_pct"] = abs(100 * (10 ** ((amplifier["gain_db"] - bench["gain_db"]) / 20) - 1))
+    results["limamp_bw_error_pct"] = abs(100 * (amplifier["bw_mhz"] / bench["bw_mhz"] - 1))
 
     # curves for the datasheet
     frequency = numpy.logspace(5, 9.5, 181)

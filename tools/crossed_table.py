@@ -18,6 +18,7 @@ FIGURES = {
     "calibration": ["offset_mv", "untrimmed_mv", "time_us", "average_lag_mv", "code"],
     "op": ["headroom_peak_mv"],
     "op_devices": ["m5_margin_peak_mv"],
+    "limamp": ["gain_db", "bw_mhz", "cin_ff", "offset_mv"],
 }
 
 # the drawn cell whose netlist the table names
@@ -25,6 +26,8 @@ CORE = "rgc"
 
 SUMMARY = re.compile(r"(\w+) (\S+): (.*)")
 FIGURE = re.compile(r"(\w+)=(\S+)")
+RANGE_TEXT = re.compile(r"[-+0-9.eE]+\.\.[-+0-9.eE]+")
+RANGE = "range"
 NETLIST = re.compile(r"Not a sign-off\. (?:Schematic of (.*?); runs in|(Configured|Extracted) netlists)")
 
 
@@ -58,7 +61,8 @@ def read_log(path, bench, corner):
         try:
             for part in match[3].split(", "):
                 name, value = FIGURE.fullmatch(part).groups()
-                figures[name] = number(value)
+                # a figure printed more than once is shown as its range, which no table cell takes
+                figures[name] = RANGE if RANGE_TEXT.fullmatch(value) else number(value)
         except (AttributeError, ValueError):
             raise Failed(match[3][:160]) from None
     if not figures:
@@ -95,7 +99,8 @@ def judge(row, corner, value):
 def build(logs, limits, corners, benches):
     """Lines of the table and the runs that gave no figures."""
     # Every bench runs once with no mismatch, so rows on a statistic of samples are left out.
-    rows = [row for row in tomllib.loads(limits.read_text())["spec"] if not row.get("samples")]
+    rows = [row for path in limits for row in tomllib.loads(path.read_text()).get("spec", [])
+            if not row.get("samples")]
     runs, failed = {}, []
     for corner in corners:
         for bench in benches:
@@ -115,9 +120,9 @@ def build(logs, limits, corners, benches):
                 for corner in corners:
                     if runs[corner, bench] is None:
                         cells.append("failed")
-                    elif name not in runs[corner, bench][1]:
+                    elif runs[corner, bench][1].get(name, RANGE) == RANGE:
                         cells.append("failed")
-                        failed.append(f"{corner}/{bench}: no figure {name}")
+                        failed.append(f"{corner}/{bench}: no single figure {name}")
                     else:
                         value = runs[corner, bench][1][name]
                         cells.append(f"{value:.4g} {judge(row, corner, value)}")
@@ -131,7 +136,9 @@ def main(argv=None):
     parser.add_argument("--corners", required=True, help="corner names, separated by spaces")
     parser.add_argument("--benches", required=True, help="bench names, separated by spaces")
     parser.add_argument("--logs", type=pathlib.Path, default=pathlib.Path("build/crossed"))
-    parser.add_argument("--limits", type=pathlib.Path, default=pathlib.Path("signoff/receiver.limits.toml"))
+    # the specification's rows, then the project's own
+    parser.add_argument("--limits", type=pathlib.Path, nargs="+",
+                        default=[pathlib.Path("signoff/receiver.limits.toml"), pathlib.Path("signoff/receiver.toml")])
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/crossed_corners.md"))
     args = parser.parse_args(argv)
     corners, benches = args.corners.split(), args.benches.split()

@@ -34,16 +34,26 @@ SOURCES = {
     "flow_setup_slack": "routed logic, OpenROAD",
     "flow_hold_slack": "routed logic, OpenROAD",
     "core_area": "layout",
+    "model_limamp_gain": "model",
+    "model_limamp_bandwidth": "model",
 }
 
+# rows of the limiting amplifier, and of the whole circuit where it is still a schematic
+LIMAMP_SOURCE = "limamp schematic"
+CHAINED_SOURCE = "extracted leaves, limamp schematic"
+CHAINED_ROWS = ("function", "data_errors", "duty_cycle", "jitter", "powerdown_current", "wake_", "added_power")
+
 PINS = [
-    ("vdd", "supply", "1.71 to 1.89 V"),
+    ("vdd", "supply", "front end, 1.71 to 1.89 V"),
+    ("vdd_limamp", "supply", "limiting amplifier, the same supply on a pin of its own"),
     ("vss", "ground", ""),
     ("in", "analog in", "photodiode cathode, anode at vss; current is drawn out of the pin"),
-    ("outp, outn", "analog out", "differential output, 100 fF per side"),
-    ("iref", "analog in", "10 uA bias reference into the pin"),
-    ("code0 to code5", "digital in", "trim code from the calibration logic"),
-    ("half", "digital in", "half-step trim unit to outp when high"),
+    ("iref", "analog in", "10 uA bias reference into the pin; the host turns it off in power-down"),
+    ("pd", "digital in", "power-down when high"),
+    ("data", "digital out", "received data, 1 while light is above its mean"),
+    ("outp, outn", "analog out", "the front end's differential output, loaded by the limiting amplifier"),
+    ("code0 to code5, half", "digital in", "front-end trim code; half adds a half step to outp"),
+    ("ltrim0 to ltrim6", "digital in", "limiting amplifier trim code, ltrim6 the MSB; a higher code raises its threshold"),
     ("compare", "digital in", "comparator clock, high to decide"),
     ("swap", "digital in", "comparator inputs crossed when high"),
     ("settle", "digital in", "high to bypass the averaging RC and the bias filters"),
@@ -53,9 +63,21 @@ PINS = [
 LOGIC_PINS = [
     ("clk", "in", "25 MHz from the host"),
     ("rst_n", "in", "asynchronous reset, low active"),
-    ("decision", "in", "from the receiver"),
-    ("code[5:0], half, swap, compare, settle", "out", "to the receiver"),
-    ("done", "out", "high once the trim code is held"),
+    ("pd", "in", "power-down from the host, synchronised"),
+    ("decision", "in", "from the comparator"),
+    ("data_raw", "in", "the limiting amplifier's `data`, synchronised"),
+    ("code[5:0], half, swap, compare, settle, ltrim[6:0]", "out", "to the receiver and the limiting amplifier"),
+    ("done", "out", "high while the codes are held and pd is low"),
+    ("trimmed", "out", "high once both searches have ended; cleared by reset and by pd during a search"),
+]
+
+MODES = [
+    ("reset", "rst_n low", "high", "mid-scale", "low", "low"),
+    ("calibration", "reset released, or a wake while untrimmed; dark or steady light on in", "high for 16 cycles, then low",
+     "searched: front end, then limiting amplifier", "low", "low until both searches end"),
+    ("receive", "calibration or wake ended", "low", "held", "high", "high"),
+    ("power-down", "pd high, iref off", "high", "held", "low", "held"),
+    ("wake", "pd low for 16 cycles with trimmed high", "high for the 16 cycles", "held", "low, then high", "high"),
 ]
 
 
@@ -127,6 +149,10 @@ def performance_table(values, specs):
             raise ValueError(f"no value of row {name} in the run")
         typical_text, worst_text = row_texts(name, spec, entries)
         source = SOURCES.get(name, EXTRACTED)
+        if name.startswith("limamp_"):
+            source = LIMAMP_SOURCE
+        elif name.startswith(CHAINED_ROWS):
+            source = CHAINED_SOURCE
         lines.append(f"| {cell_text(spec['about'])} | {limit_text(spec)} | {typical_text} | {worst_text} | {source} | "
                      f"{'yes' if spec.get('stretch') else ''} |")
     return "\n".join(lines)
@@ -338,6 +364,10 @@ def render(name, report, leaves, values, specs, model, swing_10, swing_500):
     area = values["core_area"][0][1]
     time_us = max(entry[1] for entry in values["calibration_time"])
     pins = "\n".join(f"| `{a}` | {b} | {c} |" for a, b, c in PINS)
+    modes = "\n".join(f"| {' | '.join(cell_text(part) for part in mode)} |" for mode in MODES)
+    down = max(entry[1] for entry in values["powerdown_current"] + values["powerdown_current_lit"])
+    down_corners = max(entry[1] for entry in values["powerdown_current_corners"] + values["powerdown_current_lit_corners"])
+    wake = max(entry[1] for entry in values["wake_time"])
     logic_pins = "\n".join(f"| `{a}` | {b} | {c} |" for a, b, c in LOGIC_PINS)
     figures = model["figures"]
     crossed = crossed_summary(ROOT / "doc" / "crossed_corners.md")
@@ -354,7 +384,9 @@ of a 500 fF photodiode into a voltage, a resistor-loaded post-amplifier compares
 its own 200 ns average, and source followers drive 100 fF per side. A 6-bit trim DAC with a
 steered half unit cancels the output offset at start-up. Two successive-approximation searches
 set it, the second with the comparator's inputs crossed, and the mean of the two codes is held,
-so that the comparator's own offset drops out.
+so that the comparator's own offset drops out. A limiting amplifier of four resistor-loaded
+PMOS stages with its own 7-bit trim turns the front end's output into the logic-level `data`,
+and `pd` switches the whole receiver off.
 
 Every figure here comes from {name}, unless a section names another run. The last
 line of that run was `SIGNOFF {report['verdict']}` for `signoff/receiver.toml`, and the
@@ -374,6 +406,24 @@ The calibration logic sits beside the receiver and is clocked by the host:
 |---|---|---|
 {logic_pins}
 
+## Modes
+
+| mode | entered by | `settle` | codes | `compare`, `swap` active | `done` |
+|---|---|---|---|---|---|
+{modes}
+
+After reset the logic waits until `pd` has been low for the 16 settle cycles, then runs the
+front-end searches and the limiting amplifier's search, which takes each of its 7 steps from
+the majority of 15 samples of `data` one clock apart. `done` rises 159 clock cycles (6.36 us)
+after reset is released. Both searches need a dark or steadily lit input. In power-down the host turns
+`iref` off, the bias lines are pulled off, `gate5` and the top of R_G go to vss and an NMOS
+shunts `in` to vss, so that a lit photodiode draws its current from vss and not through M5
+and M6. The codes and the `trimmed` flag are held. The supply current in power-down is at most
+{down:.3f} uA at tt, dark or with 500 uA of steady light, and at most {down_corners:.3f} uA at any
+corner. Waking with `trimmed` set runs the settle phase alone, and `data` is free of errors
+at most {wake:.2f} us after `pd` falls, with 10 uA PRBS-7 on the line. `pd` rising during a
+search clears `trimmed`, so the next wake runs the whole calibration.
+
 ## Operating conditions
 
 | condition | value |
@@ -382,7 +432,7 @@ The calibration logic sits beside the receiver and is clocked by the host:
 | temperature | -40 to 105 C |
 | bias reference | 10 uA into `iref` |
 | photodiode | 500 fF, 50 ohm in series |
-| load | 100 fF per output side, plus the comparator |
+| load | the limiting amplifier on `outp` and `outn`; the specification's rows take 100 fF per side, which stands for it and its wiring |
 | calibration clock | 25 MHz |
 
 The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and

@@ -4,6 +4,8 @@ lilac-lumen is a 250 Mb/s photodiode receiver front end in SKY130 for the optica
 
 The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter in lvt devices, loaded by an NMOS active inductor. The technique follows "Investigation of a cascoded inverter as the booster of a regulated cascode structure in 90 nm CMOS for a low-power 10 Gb/s optical communication receiver" (Section 3). A resistor-loaded post-amplifier compares the RGC output with its own 200 ns average, so the mean photocurrent drops out, and a pair of source followers drives the outputs. The post-amplifier's loads on device capacitance set the band edge, after the pair's noise, so that the decision sees little noise beyond the band. At start-up two successive-approximation searches in SystemVerilog set a 6-bit trim DAC in the post-amplifier loads, reading the output sign with a StrongARM comparator whose inputs are crossed for the second search. The logic holds the mean of the two codes, with a steered half unit of the DAC as the half step, so the comparator's own offset cancels and the residual stays within half a step.
 
+A limiting amplifier (`limamp`) follows the front end. Four resistor-loaded PMOS stages raise the 60 mV pp that 10 uA gives at `outp` and `outn` to a rail-to-rail `data`, and a 7-bit current DAC at a tap of stage 1's loads trims its own offset. The logic searches that code after the front end's, in the dark, taking each step from the majority of 15 samples of `data`, because the noise there is larger than the step. The top level `optical_rx` holds the front end and the limiting amplifier. A `pd` input switches the whole receiver off and holds both trim codes, and waking runs only the settle phase, so data may already be on the line.
+
 ```
                  +-------+ rgc_out +----------------+ pa_p, pa_n +--------+ outp, outn
  photodiode  in  |  rgc  |-------->| postamp        |----------->| buffer |-----+--> 100 fF each
@@ -15,10 +17,21 @@ The input is a regulated cascode (RGC) whose booster is a cascoded CMOS inverter
                      |                   |                 ^ code, half    ^ compare, | decision
                      |                   |                 |               | swap     |
                   +-------------------------------------------------------------------+
-                  | calibration logic (SystemVerilog, run through d_cosim)            |<-- clk, rst_n
+                  | calibration logic (SystemVerilog, run through d_cosim)            |<-- clk, rst_n, pd
                   +-------------------------------------------------------------------+
- iref (10 uA) --> bias --> nbias, ntail, pbias, vcn, vcp
+ iref (10 uA) --> bias --> nbias, ntail, pbias, vcn, vcp          ltrim |    ^ data
+                                                                        v    |
+ outp, outn -----------------------------------------------------> limamp (4 stages, trim) --> data
+ pd --> bias lines off, gate5 and the top of R_G to vss, in shunted to vss
 ```
+
+| mode | entered by | what the receiver does |
+|---|---|---|
+| reset | `rst_n` low | codes at mid-scale, `settle` high, `trimmed` and `done` low |
+| calibration | reset released with `pd` low, or a wake with `trimmed` low | 16 settle cycles, the two front-end searches, then the limiting amplifier's search; needs a dark or steadily lit input |
+| receive | the end of calibration or wake | codes held, `done` high, `data` valid |
+| power-down | `pd` high; the host turns `iref` off | bias lines, `gate5` and R_G off, `in` shunted to vss, `settle` high, codes and `trimmed` held |
+| wake | `pd` low with `trimmed` high | 16 settle cycles, then receive with the held codes |
 
 ## Results
 
@@ -84,7 +97,7 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 
 | command | what it does |
 |---|---|
-| `make system` | builds the netlists, the logic and the stimuli, then runs the whole receiver at tt (power-up, trim, 10 uA PRBS-7) and prints its figures (`CORNER=ss_cold` for another corner) |
+| `make system` | builds the netlists, the logic and the stimuli, then runs the whole circuit at tt in one chained run (power-up, both trims, PRBS-7 at 10 and 500 uA, 1010 at both, light off, power-down dark and lit, wake with data on the line) and prints its figures (`CORNER=ss_cold` for another corner) |
 | `make test` | the unit tests, the check of the kit's MIM rule on every drawn cell, then `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. Other targets:
@@ -108,16 +121,17 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 
 | path | contents |
 |---|---|
-| `cells/*.sch` | the leaf cells as xschem schematics: `rgc`, `rgc_filter` (the bias filters of the input stage), `postamp`, `trimdac`, `buffer`, `comparator`, `bias` |
+| `cells/*.sch` | the leaf cells as xschem schematics: `rgc`, `rgc_filter` (the bias filters of the input stage), `postamp`, `trimdac`, `buffer`, `comparator`, `bias`, and the limiting amplifier `limamp`, not drawn yet |
 | `cells/receiver.spice` | the receiver: `receiver_open` wires the leaves together with estimated wire loads and leaves the booster loop open between `boost` and `gate5`, and `receiver` joins them |
+| `cells/optical_rx.spice` | the top level: the receiver and the limiting amplifier, with its own supply pin |
 | `layout/*.tcl` | every leaf drawn in Magic with the PDK's device generators, one script a cell; `draw.tcl` holds the helpers they share |
 | `layout/capm_straddle.drc` | the KLayout check of the kit's MIM rule capm.10 (`make capm`) |
-| `rtl/calibration.sv` | the start-up trim logic |
+| `rtl/calibration.sv` | the start-up trim logic: both searches, power-down and wake |
 | `flow/` | the OpenROAD flow configuration, constraints and the script that runs and checks it |
-| `model/` | the Python model: block runs (`blocks.py`), the RGC (`rgc.py`), the chain (`receiver.py`), noise, offset, compression and the link, and the `model` and `rin_sweep` command benches |
+| `model/` | the Python model: block runs (`blocks.py`), the RGC (`rgc.py`), the chain (`receiver.py`), noise, offset, compression and the link, the limiting amplifier (`limamp.py`), and the `model` and `rin_sweep` command benches |
 | `benches/` | ngspice decks and their measurement scripts; `benches/include/` holds the parts they share, and `benches/logic/` the Icarus benches of the calibration logic |
-| `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, noise contributors, the comparator bench's two decks |
-| `tools/stimulus.py` | writes the photodiode PRBS-7 sources into `build/stim/` |
+| `lumen/` | measurement and stimulus code: PRBS-7, eye and bit errors, the logic-level `data` (bit errors, jitter, duty cycle), the chained run's schedule, noise contributors, the comparator bench's two decks |
+| `tools/stimulus.py` | writes the photodiode currents, and the chained run's power-down and reference lines, into `build/stim/` |
 | `signoff/` | the sign-off configurations (`receiver` for the whole front end, and one of kind analog for each drawn leaf), the locked limits and the pending list |
 | `crossed/` | a configuration with the crossed corners, for `make crossed` only |
 | `tests/` | unit tests of the measurement code, and `tests/faults/` with the planted faults |

@@ -104,6 +104,42 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The residual after the trim is a whole step, not half.** The plan placed the half-unit sink so that the residual would be within half a step. The self-checking bench showed that a correct search ends on the last code that still reads 1, so the trimmed output lies anywhere from the comparator's trip point up to one step above it, and the fixed half unit only moves every code boundary by a quarter step. With a half-step bound the real logic gave 214 misses. Nothing is mended, because the offset after trim is within its limit with room (0.66 mV at ss_cold, worst mismatch sample 2.1 mV). The budget becomes one step plus three sigma of the comparator, about 4 mV against 6 mV. The bench checks the residual against that bound, and the model's trimmed offset is uniform over one step.
 
+## Limiting amplifier
+
+**An lvt pair could not meet the trim and the input capacitance together.** With pfet_01v8_lvt at its minimum L of 0.35 um, a pair small enough for 60 fF per side gave too large an offset for a 0.35 mV step to reach 4 sigma in 7 bits across the corners, and the input capacitance was already 55 to 59 fF. A pfet_01v8 pair at L=0.25 left the tail 0.05 V of headroom with a 0.55 V input at ss_cold. Fix: pfet_01v8 at L=0.18, whose short-channel threshold fits the headroom, W=38 (6.8 um2, 3.2 mV sigma from the model's Pelgrom terms) (limamp block bench, exploration runs).
+
+**Output conductance cost 3 dB at ff_cold.** Stage 1 at L=0.15 read 38.2 dB of chain gain there. Fix: L=0.18 with W cut to 38, 40.0 dB at ff_cold.
+
+**Input capacitance of 66.6 fF at ss_cold** with a W=44 pair. Fix: W=38, 57.1 fF.
+
+**The trim DAC on stage 1's outputs held its pole at 0.8 GHz.** The steering switches' drains loaded the outputs. Fix: the DAC feeds a tap halfway down each load, through PMOS switches in saturation, so a unit also counts half.
+
+**Narrow DAC units drew 201 nA, not 117.** At W=0.42 the narrow-width effect raised the unit current, and W=0.42 L=20 fails the kit's model check at ss (negative Pclm), which signoff's start-up file silences. Fix: W=0.6 L=10 units and an L=20 half unit.
+
+**Bandwidth of 335 to 460 MHz at ss_hot** with stages 2 to 4 as large as stage 1, and 1.41 um wide loads adding about 5 fF a node. Fix: smaller pairs at a higher current density and 0.35 um loads in stages 2 to 4, 557 MHz at ss_hot.
+
+**Duty-cycle distortion of up to 3.8 %** from a slow rise and a fast fall of the converter. Fix: inverters of 1/1.25 and 3/1 um after it, within 1.5 % at every corner (limamp block bench).
+
+**The model's gain differs from the block bench under the kit's compatibility mode.** Signoff's start-up file sets `ngbehavior=hsa` for the kit. In that mode an .ac of the limiting amplifier reads about 0.13 dB a stage less gain in stages 2 to 4 (the ones with 0.35 um loads) than the same deck without it, down to 100 kHz, while the operating point, the loads' reported resistance and the pairs' gm and gds are the same in both. The model, which takes gm (R || 1/gds) from the operating point, reads 42.1 dB against the bench's 41.2 dB at tt (10 % in gain). The cause is not found. The two model rows are reported, not held, until it is.
+
+## Power-down
+
+**The reference's own resistance biased the bias tree in power-down.** With `iref` off, the bench's 10 Mohm from the host's supply still lifted `iref`, and the mirror then drew about 0.2 uA from vdd through the leg that pd holds off. Fix: an NMOS pulls `iref` to vss in power-down. If the host leaves its reference on, its 10 uA flows to vss through that switch from the host's supply, not from vdd.
+
+**The kit's nfet_01v8 at L=0.15 with 3 um fingers fails BSIM's parameter check at ff_cold** ("u0 is not positive"). Fix: the shunt on `in` is drawn in 4 um fingers.
+
+**A gate pad and via1 of the new switches failed DRC.** The unused gate pad of a single-finger W=1 L=0.15 device is below metal1's area rule, and 0.26 um square via1s on 0.23 um lines fail enclosure. Fix: a wider pad, and 0.26 x 0.32 or 0.32 um square vias.
+
+**`pd` shorted to vdd in the drawn core.** The PMOS source strip's metal1 link up to its ring crossed the gate-pad line of R_G's inverter (Magic extraction, LVS). Fix: the gate pads are joined down the ring's east side.
+
+**Charge injection at the end of the wake's settle phase.** When `settle` falls, outp - outn steps by about 4.8 mV at ss_cold (0.7 mV at tt) and decays with the 200 ns average, within 1 mV about 430 ns later. It is left as it is, because the wake time counts it and stays within 3 us.
+
+## Logic of power-down and the second search
+
+**A per-run bound of one step on the limiting amplifier's code cannot hold.** With 1.1 mV rms of noise against a 0.35 mV step, a vote taken one step from the threshold goes wrong 16 % of the time, and 433 of 1516 noisy runs of the logic bench ended more than a step from the centre. Fix: the bench checks every vote exactly against its 15 samples, requires the noiseless runs to land on the ideal code, each noisy run within 4 codes, and the spread within one step rms (0.93 steps).
+
+**`pd` in the last two cycles of the limiting amplifier's search.** A bench that expected every `pd` during a search to clear `trimmed` was wrong there, because `pd` is synchronised by two flip-flops and every sample the search used was taken before it rose. The search ends with `trimmed` set, and the bench expects that.
+
 ## Sensitivity of one part
 
 The stretch row asks for 2 uA pp at a bit error ratio of 1e-12. With Q = 7.03, the model's eye factor h = 0.874 (the 200 ns average's wander for PRBS-7 takes most of the rest) and a residual of 0.09 uA at the input, that needs sigma_d of at most (0.874 x 1 uA - 0.09 uA) / 7.03 = 111 nA over every frequency the chain passes. Three attempts were made, each run on the schematic core at tt with the noise integrated to 3 GHz (exploration decks, not CI), and the sensitivity taken as 2 (Q sigma_d + 0.09 uA) / h:
