@@ -41,7 +41,7 @@ SOURCES = {
 # rows of the limiting amplifier, and of the whole circuit where it is still a schematic
 LIMAMP_SOURCE = "limamp schematic"
 CHAINED_SOURCE = "extracted leaves, limamp schematic"
-CHAINED_ROWS = ("function", "data_errors", "duty_cycle", "jitter", "powerdown_current", "wake_", "added_power")
+CHAINED_ROWS = ("function", "data_errors", "duty_cycle", "jitter", "powerdown_", "wake_", "added_power")
 
 PINS = [
     ("vdd", "supply", "front end, 1.71 to 1.89 V"),
