@@ -242,6 +242,16 @@ def model_table(model):
          f"{figures['bw_signed_error_pct']:+.1f} %"),
         ("input resistance at 20 MHz", f"{figures['rin_ohm']:.1f} ohm", f"{figures['transistor_rin_ohm']:.1f} ohm",
          f"{100 * (figures['rin_ohm'] / figures['transistor_rin_ohm'] - 1):+.1f} %"),
+        ("limiting amplifier gain at 20 MHz, the worse input common mode", f"{figures['limamp_gain_db']:.2f} dB",
+         f"{figures['limamp_bench_gain_db']:.2f} dB", f"{figures['limamp_gain_db'] - figures['limamp_bench_gain_db']:+.2f} dB"),
+        ("limiting amplifier bandwidth", f"{figures['limamp_bw_mhz']:.0f} MHz", f"{figures['limamp_bench_bw_mhz']:.0f} MHz",
+         f"{100 * (figures['limamp_bw_mhz'] / figures['limamp_bench_bw_mhz'] - 1):+.1f} %"),
+        ("limiting amplifier input capacitance, each side", f"{figures['limamp_cin_ff']:.1f} fF",
+         f"{figures['limamp_bench_cin_ff']:.1f} fF",
+         f"{100 * (figures['limamp_cin_ff'] / figures['limamp_bench_cin_ff'] - 1):+.1f} %"),
+        ("limiting amplifier trim step at its input", f"{figures['limamp_step_mv']:.3f} mV",
+         f"{figures['limamp_bench_step_mv']:.3f} mV",
+         f"{100 * (figures['limamp_step_mv'] / figures['limamp_bench_step_mv'] - 1):+.1f} %"),
     ]
     lines = ["| figure at tt | model | transistors | difference |", "|---|---|---|---|"]
     lines += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in rows]
@@ -271,6 +281,8 @@ def model_only_table(model):
         ("output swing at 10 uA pp", f"{figures['swing_10ua_mv']:.1f} mV pp"),
         ("output swing at 500 uA pp", f"{figures['swing_500ua_mv']:.0f} mV pp"),
         ("`out` above `in` at a 500 uA peak, clamp included", f"{figures['headroom_500ua_mv']:.0f} mV"),
+        ("limiting amplifier offset sigma at its input, untrimmed", f"{figures['limamp_sigma_mv']:.2f} mV"),
+        ("limiting amplifier trim reach on either side of mid-code", f"{figures['limamp_range_sigmas']:.1f} sigma"),
     ]
     lines = ["| model figure at tt | value |", "|---|---|"]
     lines += [f"| {a} | {b} |" for a, b in rows]
