@@ -76,12 +76,21 @@ build/stim/eye.sp build/stim/system.sp &: tools/stimulus.py lumen/prbs.py lumen/
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
+# The receiver's configuration is by far the longest, so it runs beside the leaves' ones and its
+# log is shown once they are done. Any configuration that fails fails the target.
 signoff: all
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue;; esac; \
+	@mkdir -p build
+	@signoff run signoff/receiver.toml > build/signoff_receiver.log 2>&1 & receiver=$$!; \
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml|signoff/receiver.toml) continue;; esac; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; \
+	wait $$receiver || status=1; \
+	echo "signoff run signoff/receiver.toml"; \
+	cat build/signoff_receiver.log; \
+	exit $$status
 
 test: all unit capm signoff
 

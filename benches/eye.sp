@@ -13,7 +13,7 @@ rsettle settlesrc settle 1k
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 50p 2.52u 0 50p
+tran 0.2n 2.52u 0 0.2n
 let diff = v(outp) - v(outn)
 meas tran swing pp diff from=1.5u to=2.52u
 let swing_mv = swing * 1e3

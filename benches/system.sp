@@ -29,7 +29,7 @@ set num_threads=1
 save v(vdd) v(outp) v(outn) v(data_raw) v(in) v(done) v(trimmed) i(vsupply) i(vsupply_limamp)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(half)
 + v(ltrim0) v(ltrim1) v(ltrim2) v(ltrim3) v(ltrim4) v(ltrim5) v(ltrim6)
-tran 0.5n 15.8u 0 0.5n uic
+tran 0.5n 14.3u 0 0.5n uic
 let threshold = v(vdd)[length(v(vdd)) - 1] / 2
 
 * the codes held once both searches are over

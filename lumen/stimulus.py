@@ -47,8 +47,9 @@ class Segment:
 CALIBRATION_END = 6.8e-6
 POWER_DOWN = 11.5e-6
 WAKE = 12.7e-6
-WAKE_LIMIT = 3.0e-6
-CHAIN_STOP = WAKE + WAKE_LIMIT + 0.1e-6
+# The run ends 1.6 us after pd falls. The wake must be over before the last PRBS-7 period,
+# which must then be free of errors, so a wake longer than about 1 us fails, within its 3 us row.
+CHAIN_STOP = WAKE + 1.6e-6
 
 _DATA_SPAN = AVERAGE_SETTLE + (PERIOD_BITS + 3) * UNIT_INTERVAL
 _ALTERNATE_SPAN = 48 * UNIT_INTERVAL

@@ -35,33 +35,51 @@ A limiting amplifier (`limamp`) follows the front end. Four resistor-loaded PMOS
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit eab612e, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell is drawn, and in every bench each leaf is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit @CI@, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell of the front end is drawn, and in every bench each of them is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The limiting amplifier is still a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
 | transimpedance at 20 MHz | at least 66 dBohm | 75.3 | 73.5 (ff_cold) | ac |
 | -3 dB bandwidth | at least 180 MHz | 246 | 202 (ss_hot) | ac |
-| booster loop phase margin, whole receiver | at least 50 deg | 61.3 | 58.9 (ff_cold) | loop |
-| booster loop phase margin, core alone (`signoff/rgc.toml`) | at least 50 deg | 60.4 | 57.8 (ff_cold) | loop |
+| booster loop phase margin, whole receiver | at least 50 deg | 61.2 | 58.8 (ff_cold) | loop |
+| booster loop phase margin, core alone (`signoff/rgc.toml`) | at least 50 deg | 60.3 | 57.7 (ff_cold) | loop |
 | input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 131 | 134 (ss_hot) | noise |
-| eye height, 10 uA and 500 uA | at least 50 % | 79.6, 87.3 | 74.4 (ff_cold, 10 uA) | eye |
+| eye height, 10 uA and 500 uA | at least 50 % | 79.5, 87.2 | 74.9 (ff_cold, 10 uA) | eye |
 | eye width, 10 uA and 500 uA | at least 0.7 UI | 0.96, 0.94 | 0.93 (ss_hot, 500 uA) | eye |
 | offset after trim | at most 6 mV | 0.40 | 0.48 (ff_cold) | calibration |
-| offset after trim, 10 mismatch samples at tt | at most 6 mV | 0.61 (worst sample) | | calibration |
-| offset after trim, 10 mismatch samples at ss_cold (own row) | at most 6 mV | | 2.35 (worst sample) | calibration |
-| offset before trim, reported | | -0.87; sigma 9.7 over 10 samples | -4.0 (ss_cold) | calibration |
-| calibration time, reported | | 1.58 us | | calibration |
-| comparator offset, sigma of 30 signed samples | at most 1.5 mV | 1.01 in the receiver, 1.05 alone (`signoff/comparator.toml`) | | comparator |
+| offset after trim, 10 mismatch samples at tt | at most 6 mV | 0.36 (worst sample) | | calibration |
+| offset after trim, 10 mismatch samples at ss_cold (own row) | at most 6 mV | | 1.52 (worst sample) | calibration |
+| offset before trim, reported | | -0.86; sigma 6.5 over 10 samples | -4.0 (ss_cold) | calibration |
+| calibration time of the front end, reported | | 1.58 us | | calibration |
+| comparator offset, sigma of 30 signed samples | at most 1.5 mV | 1.03 in the receiver, 1.05 alone (`signoff/comparator.toml`) | | comparator |
 | power, dark input | at most 4.5 mW | 1.55 | | power |
-| bit errors over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | system |
+| bit errors on `outp - outn` over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | system |
 | model transimpedance against the transistors | at most 10 % | 3.5 | | model |
-| model bandwidth against the transistors | at most 10 % | 4.8 | | model |
+| model bandwidth against the transistors | at most 10 % | 4.6 | | model |
 | calibration logic bench, failures | 0 | 0 | | logic |
 | outputs unknown after reset | 0 | 0 | | logic |
 | routing and antenna violations | 0 | 0 | | flow |
-| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 24.9, 0.18 | | flow |
-| input for a 1e-12 bit error ratio (stretch) | at most 2 uA pp | 3.12 | 3.39 (ff_cold), out of reach | model |
-| mid-band input resistance (stretch) | at most 60 ohm | 33.2 | 53.1 (ss_hot) | ac |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 21.6, 0.15 | | flow |
+| input for a 1e-12 bit error ratio (stretch) | at most 2 uA pp | 3.12 | 3.38 (ff_cold), out of reach | model |
+| mid-band input resistance (stretch) | at most 60 ohm | 33.3 | 53.2 (ss_hot) | ac |
+
+The rows of the limiting amplifier and of the whole circuit are the project's own, in `signoff/receiver.toml`. The limiting amplifier's come from its block bench, its input driven through 500 ohm (the buffer's output resistance) at 0.40 and at 0.55 V of common mode, the worse of the two. The others come from one chained run of the whole circuit at each corner, with the extracted front end, the limiting amplifier's schematic and the logic in d_cosim: power-up and both searches in the dark, PRBS-7 at 10 uA and at 500 uA, a 1010 pattern at both, light off, power-down dark and with 500 uA of steady light, and a wake with 10 uA PRBS-7 on the line.
+
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| limiting amplifier gain to the stage-4 outputs | at least 38 dB | 40.7 | 39.6 (ff_cold) | limamp |
+| limiting amplifier bandwidth | at least 500 MHz | 697 | 558 (ss_hot) | limamp |
+| limiting amplifier input capacitance, each side | at most 60 fF | 48.7 | 55.0 (ss_cold) | limamp |
+| limiting amplifier offset after its trim, at its input | at most 1 mV | 0.11 | 0.16 (ss_hot) | limamp |
+| the same, 10 mismatch samples at tt | at most 1 mV | 0.25 (worst sample) | | limamp |
+| bit errors on `data`, one PRBS-7 period at 10 and 500 uA | 0 | 0, 0 | 0 at every corner | system |
+| duty cycle of `data`, 1010 at 10 uA and 500 uA | 45 to 55 % | 50.7, 51.4 | 52.3 (ss_cold, 500 uA) | system |
+| jitter of `data`, peak to peak over one PRBS-7 period at 10 uA | at most 0.2 UI | 0.042 | 0.045 (ff_cold) | system |
+| supply current in power-down, dark and with 500 uA of light | at most 1 uA at tt | 0.090, 0.047 | 0.18 (ss_hot, dark), reported | system |
+| `in` in power-down with 500 uA of light | at least -50 mV | -23.8 | -33.4 (ss_hot) | system |
+| wake, `pd` low to the end of the last wrong bit on `data` | at most 3 us | 0.41 | 0.52 (ss_cold) | system |
+| bit errors on `data` over the last PRBS-7 period after the wake | 0 | 0 | 0 at every corner | system |
+| power of the limiting amplifier's supply pin while it receives | at most 1.5 mW | 0.79 | | system |
 
 The model rows come from the model, the logic rows from the RTL in Icarus and the flow rows from the routed logic. Each drawn leaf has a configuration of kind analog of its own, which runs DRC (the PDK's KLayout deck and Magic's full rules), LVS and extraction, and holds the leaf alone to one row at the four corners:
 

@@ -138,6 +138,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Charge injection at the end of the wake's settle phase.** When `settle` falls, outp - outn steps by about 4.8 mV at ss_cold (0.7 mV at tt) and decays with the 200 ns average, within 1 mV about 430 ns later. It is left as it is, because the wake time counts it and stays within 3 us.
 
+## CI time
+
+**The first whole CI run with the chained run took 39 minutes.** The chained run (1160 s of CPU a corner there), started after the eye and calibration runs, and the eye bench's 50 ps step (400 s a run) made it the longest path, and the leaves' configurations ran before the receiver's. Fix: the chained run is listed first, so it starts first, and ends 1.6 us after the wake instead of 3.1 us; the eye bench steps at most 0.2 ns, which reads within 0.3 % of eye height and 0.01 UI of width of the 50 ps run at tt and ff_cold (80 s a run); and `make signoff` runs the receiver's configuration beside the leaves' ones.
+
 ## Logic of power-down and the second search
 
 **A per-run bound of one step on the limiting amplifier's code cannot hold.** With 1.1 mV rms of noise against a 0.35 mV step, a vote taken one step from the threshold goes wrong 16 % of the time, and 433 of 1516 noisy runs of the logic bench ended more than a step from the centre. Fix: the bench checks every vote exactly against its 15 samples, requires the noiseless runs to land on the ideal code, each noisy run within 4 codes, and the spread within one step rms (0.93 steps).
