@@ -99,11 +99,13 @@ The sensitivity row is out of reach in this architecture and stands in `signoff/
 
 The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It takes every leaf's devices from its schematic and the wiring capacitance of every drawn leaf from its extraction. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`, from an earlier run on the schematic core). `make trim-yield` at commit feefe30 (the circuits and layouts of eab612e, whose later change only moved rail vias) ran the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 1.01 mV, the signed offset after the trim has a mean of 0.16 mV and a sigma of 0.35 mV, and the offset before the trim has a sigma of 8.3 mV (`doc/trim_yield.md`).
 
+The model also carries the limiting amplifier (`model/limamp.py`): the gain and band of each stage from its pair's gm, its output resistance and the capacitance on its output node, the input capacitance with the Miller part, the offset from the kit's Pelgrom terms, and the trim's step and reach. At tt it reads 41.5 dB and 770 MHz against the block bench's 40.7 dB and 697 MHz, about 10 % apart in each, and the step (0.263 against 0.266 mV) and input capacitance (48.6 against 48.7 fF) within 1 %. Part of the gain difference is ngspice's own: under the compatibility mode that the kit needs, an .ac reads about 0.13 dB a stage less than gm R from the same operating point (`doc/failures.md`), so those two rows are reported, not held. The trim reaches 4.5 sigma of the model's offset on either side of mid-code.
+
 The trim's settle phase is sixteen clock cycles (640 ns). With eight, 3 to 7 of 10 mismatch samples at ss_cold ended 12 to 29 mV off, because the bias lines start slowly there and the RGC output was still moving when `settle` fell. The calibration bench now has a row of its own for 10 mismatch samples at ss_cold.
 
-The mismatch rows come from fixed seeds, and a change in the netlist deals every device a new draw. Over the sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15, 0.83, 0.66, 0.83, 1.01 and 1.05 mV, so its margin to 1.5 mV is smaller than one run suggests. Its offset no longer reaches the trimmed output: half the sum of the straight and the crossed offset has a sigma of about 0.12 mV, the resolution of the bench's ramp (comparator bench, `chopped_offset_mv`). Every trim DAC unit and the half unit are separate devices, so each draws its own mismatch. `make gain-mismatch` moved the input resistance at tt from 30.5 to 39.6 ohm over its 10 samples in an earlier run, against 32.5 ohm without mismatch, so a part at ss_hot could read somewhat above the nominal 53 ohm.
+The mismatch rows come from fixed seeds, and a change in the netlist deals every device a new draw. Over the sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15, 0.83, 0.66, 0.83, 1.01, 1.05 and 1.03 mV, so its margin to 1.5 mV is smaller than one run suggests. Its offset no longer reaches the trimmed output: half the sum of the straight and the crossed offset has a sigma of about 0.12 mV, the resolution of the bench's ramp (comparator bench, `chopped_offset_mv`). Every trim DAC unit and the half unit are separate devices, so each draws its own mismatch. `make gain-mismatch` moved the input resistance at tt from 30.5 to 39.6 ohm over its 10 samples in an earlier run, against 32.5 ohm without mismatch, so a part at ss_hot could read somewhat above the nominal 53 ohm.
 
-At the crossed corners of `make crossed` at commit feefe30 (`doc/crossed_corners.md`) every row with a limit is met. The bandwidth is 218 to 268 MHz there, the noise to 180 MHz at most 140 nA (ff_hot_low_supply) and the input resistance at most 47 ohm (fs_hot). At the 500 uA peak M5 stays saturated at every locked and crossed corner, by 8 mV at ss_hot and 20 mV at fs_hot (`make op`, schematic).
+At the crossed corners of `make crossed` at commit 3de7355 (`doc/crossed_corners.md`, the circuits of this release) every row of the specification is met. The bandwidth is 218 to 267 MHz there, the noise to 180 MHz at most 140 nA (ff_hot_low_supply) and the input resistance at most 48 ohm (fs_hot). At the 500 uA peak M5 stays saturated at every crossed corner, by 20 mV at fs_hot (op_devices, schematic); `make op` at the locked corners was not rerun after power-down was added (8 mV at ss_hot before). The limiting amplifier's gain misses its 38 dB budget at three hot crossed corners, 36.4 dB at ff_hot_low_supply the lowest, because at ss_hot the high resistors hide the loss of gm and output resistance with temperature. `data` is free of errors at ss_hot with room, but the margin is gone, so it stands in the pending list as `limamp-gain-hot` while the stage sizes are reworked.
 
 ## Sign-off
 
