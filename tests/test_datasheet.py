@@ -27,6 +27,18 @@ def test_worst_against_a_maximum_in_both_orders(entries):
     assert datasheet.worst(MAXIMUM, entries) == ("ss_hot", 181.0, "")
 
 
+WINDOW = {"name": "duty_cycle_10u", "min": 45, "max": 55, "unit": "%", "about": "duty cycle"}
+
+
+@pytest.mark.parametrize("entries", [
+    [("tt", 50.7, ""), ("ss_cold", 47.1, ""), ("ff_cold", 52.5, "")],
+    [("ff_cold", 52.5, ""), ("ss_cold", 47.1, ""), ("tt", 50.7, "")],
+])
+def test_worst_of_a_window_is_the_farthest_from_its_centre(entries):
+    assert datasheet.worst(WINDOW, entries) == ("ss_cold", 47.1, "")
+    assert datasheet.limit_text(WINDOW) == "45 to 55 %"
+
+
 def test_table_marks_the_source():
     values = {"transimpedance": [("tt", 71.8, "dBohm"), ("ff_cold", 70.0, "dBohm")]}
     table = datasheet.performance_table(values, {"transimpedance": MINIMUM})

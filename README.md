@@ -35,7 +35,7 @@ A limiting amplifier (`limamp`) follows the front end. Four resistor-loaded PMOS
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit @CI@, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell of the front end is drawn, and in every bench each of them is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The limiting amplifier is still a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit ad0778a, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell of the front end is drawn, and in every bench each of them is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The limiting amplifier is still a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
@@ -44,8 +44,8 @@ A limiting amplifier (`limamp`) follows the front end. Four resistor-loaded PMOS
 | booster loop phase margin, whole receiver | at least 50 deg | 61.2 | 58.8 (ff_cold) | loop |
 | booster loop phase margin, core alone (`signoff/rgc.toml`) | at least 50 deg | 60.3 | 57.7 (ff_cold) | loop |
 | input-referred noise to 180 MHz, estimate from .noise | at most 200 nA rms | 131 | 134 (ss_hot) | noise |
-| eye height, 10 uA and 500 uA | at least 50 % | 79.5, 87.2 | 74.9 (ff_cold, 10 uA) | eye |
-| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.96, 0.94 | 0.93 (ss_hot, 500 uA) | eye |
+| eye height, 10 uA and 500 uA | at least 50 % | 79.6, 87.3 | 74.6 (ff_cold, 10 uA) | eye |
+| eye width, 10 uA and 500 uA | at least 0.7 UI | 0.96, 0.95 | 0.93 (ss_cold, 500 uA) | eye |
 | offset after trim | at most 6 mV | 0.40 | 0.48 (ff_cold) | calibration |
 | offset after trim, 10 mismatch samples at tt | at most 6 mV | 0.36 (worst sample) | | calibration |
 | offset after trim, 10 mismatch samples at ss_cold (own row) | at most 6 mV | | 1.52 (worst sample) | calibration |
@@ -97,7 +97,7 @@ The leaves cover 22300 um2 together (`doc/figures/leaves_layout.png`). Nothing u
 
 The sensitivity row is out of reach in this architecture and stands in `signoff/pending` with its figure: the RGC's own noise sources alone would hold it above 2 uA pp at the narrowest band the bandwidth row allows (the analysis and three attempts are in `doc/failures.md`). The model's 3.12 uA pp at tt follows from 181 nA rms of noise at the decision (10 kHz to 3 GHz over the 20 MHz transimpedance), the trim residual of one part at three sigma (0.55 mV at the output, 0.09 uA at the input) and an eye factor of 0.87, most of whose loss is the 200 ns average's wander. The noise bench reads 156 to 192 nA to 3 GHz over the corners (ff_cold highest). The model's bandwidth error grew from 0.6 to 4.8 % as the leaves were drawn (1.9 % at tt with every leaf a schematic). Part of it is that the model takes each extracted coupling capacitance as one to ground, where the differential lines, and the post-amplifier's input and output, swing against each other.
 
-The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It takes every leaf's devices from its schematic and the wiring capacitance of every drawn leaf from its extraction. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`, from an earlier run on the schematic core). `make trim-yield` at commit feefe30 (the circuits and layouts of eab612e, whose later change only moved rail vias) ran the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 1.01 mV, the signed offset after the trim has a mean of 0.16 mV and a sigma of 0.35 mV, and the offset before the trim has a sigma of 8.3 mV (`doc/trim_yield.md`).
+The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It takes every leaf's devices from its schematic and the wiring capacitance of every drawn leaf from its extraction. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`, from an earlier run on the schematic core). `make trim-yield` at commit feefe30 (the circuits and layouts of eab612e, whose later change only moved rail vias; not rerun since power-down and the limiting amplifier were added) ran the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 1.01 mV, the signed offset after the trim has a mean of 0.16 mV and a sigma of 0.35 mV, and the offset before the trim has a sigma of 8.3 mV (`doc/trim_yield.md`).
 
 The model also carries the limiting amplifier (`model/limamp.py`): the gain and band of each stage from its pair's gm, its output resistance and the capacitance on its output node, the input capacitance with the Miller part, the offset from the kit's Pelgrom terms, and the trim's step and reach. At tt it reads 41.5 dB and 770 MHz against the block bench's 40.7 dB and 697 MHz, about 10 % apart in each, and the step (0.263 against 0.266 mV) and input capacitance (48.6 against 48.7 fF) within 1 %. Part of the gain difference is ngspice's own: under the compatibility mode that the kit needs, an .ac reads about 0.13 dB a stage less than gm R from the same operating point (`doc/failures.md`), so those two rows are reported, not held. The trim reaches 4.5 sigma of the model's offset on either side of mid-code.
 
