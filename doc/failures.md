@@ -122,7 +122,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The limiting amplifier slowed the front end's bias at ss_cold.** Its tails and its 127 DAC units sat on the front end's `pbias` line, about 5 pF of gates against a 10 uA diode, so at ss_cold `pbias` took about 0.7 us to settle after power-up (0.84 V at 0.3 us, 0.40 V at 0.7 us, against 0.37 V settled). The front end's output was still 147 mV off when `settle` fell, the front-end search ended at code 56, the limiting amplifier's search ran to 0, and `data` read 41.8 % duty cycle at 10 uA (chained system run at ss_cold). With 8 pF put on `pbias` to ground instead, the calibration bench still trimmed to code 31, so the gates' capacitance alone does not explain it. With the limiting amplifier's tails on a `pbias` of their own, the front-end search ended at code 31. The mechanism was not isolated further. Fix: the limiting amplifier makes its own bias line from one `pbias` unit, mirrored up four times into a local PMOS diode of the unit's size, and pulls it to vdd in power-down. `pbias` then settles by 0.3 us and the search ends at code 31 (short chained runs at ss_cold).
 
-**The gain misses 38 dB when hot with typical resistors.** At the locked corners the gain is 39.6 dB (ff_cold) or more, but the crossed corners read 37.2 dB at sf_hot, 36.8 at fs_hot and 36.4 at ff_hot_low_supply (`make crossed`), because at ss_hot the high resistor corner lifts gm R and hides the loss of gm and output resistance with temperature. `data` is still free of errors at ss_hot, since a 60 mV pp input needs far less gain to reach the rails, but the budget's margin is gone there. It stands in the pending list as `limamp-gain-hot` while the stage sizes are reworked.
+**The gain misses 38 dB when hot with typical resistors.** At the locked corners the gain is 39.6 dB (ff_cold) or more, but the crossed corners read 37.2 dB at sf_hot, 36.8 at fs_hot and 36.4 at ff_hot_low_supply (`make crossed`), because at ss_hot the high resistor corner lifts gm R and hides the loss of gm and output resistance with temperature. `data` is still free of errors at ss_hot, since a 60 mV pp input needs far less gain to reach the rails, but the budget's margin is gone there. It stands in the pending list as `limamp-gain-hot`. A resizing on branch limamp2 traced the loss at ff_hot_low_supply to stage 1's gm/Id (14.0 at tt, 11.7 there) and its output conductance (gds R from 0.19 to 0.28), and to gm/Id in stages 2 to 4. Longer pairs (stage 1 at 35.2 x 0.195 um, the others at 0.17 to 0.19 um), longer loads and a thirteenth stage-1 tail unit read 39.6 dB or more at all eleven corners on the block bench, with the tails of stages 3 and 4 at 0.15 V (84 % of their current) at ss_cold. Tails kept at 0.19 V there reached at most 38.6 dB. That resizing is not yet joined with the limiting amplifier's own bias line, nor run in the chained run.
 
 **The model's gain differs from the block bench under the kit's compatibility mode.** Signoff's start-up file sets `ngbehavior=hsa` for the kit. In that mode an .ac of the limiting amplifier reads about 0.13 dB a stage less gain in stages 2 to 4 (the ones with 0.35 um loads) than the same deck without it, down to 100 kHz, while the operating point, the loads' reported resistance and the pairs' gm and gds are the same in both. The model, which takes gm (R || 1/gds) from the operating point, reads 42.1 dB against the bench's 41.2 dB at tt (10 % in gain). The cause is not found. The two model rows are reported, not held, until it is.
 
