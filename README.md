@@ -120,7 +120,7 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `make system` | builds the netlists, the logic and the stimuli, then runs the whole circuit at tt in one chained run (power-up, both trims, PRBS-7 at 10 and 500 uA, 1010 at both, light off, power-down dark and lit, wake with data on the line) and prints its figures (`CORNER=ss_cold` for another corner) |
 | `make test` | the unit tests, the check of the kit's MIM rule on every drawn cell, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. The run of ad0778a took 31 minutes on 8 cores, with other simulations running beside it, so CI sits at its 30 minute aim (`doc/failures.md`, "CI time"). Other targets:
+`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. The run of ad0778a took 31 minutes on 8 cores with other simulations running beside it, and the run of acf47bf, alone on the machine, 27 minutes 36 seconds with every configuration `SIGNOFF PASS` (`doc/failures.md`, "CI time"). Other targets:
 
 | command | what it does |
 |---|---|
