@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import data
 from .prbs import UNIT_INTERVAL
 
 PHASES_PER_UI = 100
@@ -21,24 +22,8 @@ class Eye:
 
 def read_waveform(path):
     """Two columns (time, differential volts) as ngspice's wrdata writes them."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected time and value, got {line.strip()!r}")
-            try:
-                rows.append((float(words[0]), float(words[1])))
-            except ValueError as error:
-                raise ValueError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise ValueError(f"{path}: no waveform")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: times must rise and values be finite")
-    return data[:, 0], data[:, 1]
+    time, columns = data.read_columns(path, ["value"])
+    return time, columns["value"]
 
 
 def _samples(time, value, bits, start, delay, window):

@@ -22,17 +22,13 @@ TRANSISTOR_FIGURES = ("tz_dbohm", "bw_mhz", "rin_ohm", "trim_step_mv")
 
 def transistor_ac(header, netlist, folder):
     """The ac bench itself, on the same netlists, for the model to be compared with."""
-    deck = (blocks.ROOT / "benches/ac.sp").read_text().replace("$ROOT", str(blocks.ROOT))
-    title, body = deck.split("\n", 1)
-    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    text = blocks.bench_deck("ac", header, netlist)
     return blocks.read_figures(blocks.run_ngspice(text, folder, "transistors"), TRANSISTOR_FIGURES)
 
 
 def limamp_bench(header, netlist, folder):
     """The limiting amplifier's block bench itself, for its model to be compared with."""
-    deck = (blocks.ROOT / "benches/limamp.sp").read_text().replace("$ROOT", str(blocks.ROOT))
-    title, body = deck.split("\n", 1)
-    text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    text = blocks.bench_deck("limamp", header, netlist)
     return blocks.read_figures(blocks.run_ngspice(text, folder, "limamp_bench"), limamp.BENCH_FIGURES)
 
 

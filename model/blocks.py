@@ -201,11 +201,25 @@ def operating_point_deck(header, netlist, folder, scale=None, analysis=""):
         "set num_threads=1",
         "op",
     ]
-    for name, expression in probes().items():
-        lines.append(f"let value = {expression}")
-        lines.append(f'echo "{name} = $&value"')
+    lines += echo_lines(probes())
     lines += [analysis, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def echo_lines(found):
+    """Control lines that print each probe as a "name = value" line."""
+    lines = []
+    for name, expression in found.items():
+        lines.append(f"let value = {expression}")
+        lines.append(f'echo "{name} = $&value"')
+    return lines
+
+
+def bench_deck(name, header, netlist):
+    """A plain bench deck of the project with the corner's header and the netlists included."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = deck.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
 def instance_line(path):

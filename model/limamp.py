@@ -63,9 +63,7 @@ def operating_point_deck(header, netlist, common_mode):
         "set num_threads=1",
         "op",
     ]
-    for name, expression in probes().items():
-        lines.append(f"let value = {expression}")
-        lines.append(f'echo "{name} = $&value"')
+    lines += blocks.echo_lines(probes())
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
