@@ -1,4 +1,4 @@
-* calibration: power-up, dark input, offset trim by the logic in d_cosim
+* calibration bench, first deck: power-up, dark input, offset trim by the logic in d_cosim
 .include $ROOT/cells/receiver.spice
 .include $ROOT/benches/include/frontend.sp
 .include $ROOT/benches/include/logic.sp
@@ -22,9 +22,10 @@ let diff = v(outp) - v(outn)
 let threshold = v(vdd)[length(v(vdd)) - 1] / 2
 let average_error = v(xdut.xopen.xpostamp.avg) - v(xdut.xopen.rgc_out)
 
-* untrimmed: mid-code, settle over, just before the first compare
+* what the first compare sees: mid-code, 40 ns after settle falls, while the averaging RC and
+* the bias filters that settle has just released are still recovering
 meas tran first_compare when v(compare)=$&threshold rise=1
-meas tran untrimmed find diff at=first_compare
+meas tran first_compare_diff find diff at=first_compare
 meas tran average_lag find average_error at=first_compare
 
 * trimmed: averaged from 60 to 100 ns after the front-end searches end, where swap falls
@@ -35,11 +36,13 @@ meas tran trimmed avg diff from=$&hold_start to=$&hold_stop
 let code = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0) + v(half) / 2) / v(vdd)
 meas tran final_code find code at=$&hold_stop
 
-let untrimmed_mv = untrimmed * 1e3
+let first_compare_mv = first_compare_diff * 1e3
+let trimmed_mv = trimmed * 1e3
 let offset_mv = abs(trimmed) * 1e3
 let time_us = (searched_at - 220n) * 1e6
 let average_lag_mv = average_lag * 1e3
-echo "untrimmed_mv = $&untrimmed_mv"
+echo "first_compare_mv = $&first_compare_mv"
+echo "trimmed_mv = $&trimmed_mv"
 echo "offset_mv = $&offset_mv"
 echo "time_us = $&time_us"
 echo "average_lag_mv = $&average_lag_mv"

@@ -55,7 +55,7 @@ class Offset:
         return math.hypot(self.buffer_gain * at_postamp, at_buffer)
 
     def untrimmed_mean(self):
-        """At the first compare (mid-code) outp carries one unit more, outn the half unit."""
+        """At mid-code, where the search starts, outp carries one unit more, outn the half unit."""
         return -self.step * (START_CODE - CENTRE_CODE)
 
     # Two searches, the second with the comparator's inputs crossed, end at x + b - f1 and

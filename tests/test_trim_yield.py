@@ -70,7 +70,7 @@ def test_largest_in_either_order(tmp_path):
 def test_code_between_half_steps_fails_its_sample(tmp_path):
     run = tmp_path / "quarter"
     shutil.copytree(CASES / "known", run)
-    log = run / "spec" / "calibration" / "tt_sample_1" / "run.log"
+    log = run / "spec" / "calibration" / "tt_sample_1" / "command.log"
     log.write_text(log.read_text().replace("code = 25.006", "code = 31.25"))
     result, out, summary, rows = table(tmp_path, run, 4)
     assert result.returncode == 0, result.stderr
@@ -84,7 +84,8 @@ def test_missing_figure_is_a_failed_sample(tmp_path):
     assert result.returncode == 0, result.stderr
     assert summary["failing"] == "2"
     assert summary["yield"] == "33.3 %"
-    assert "ngspice: Error: measure done_at when(WHEN) : out of interval" in out.read_text()
+    assert "calibration: ngspice failed on /run/spec/calibration/tt_sample_2/transient.sp: ['Error: measure searched_at" \
+        in out.read_text()
     assert "no figure code" in out.read_text()
     assert rows[2] == ["2", "", "", "", "no"]
 
@@ -109,8 +110,8 @@ def test_more_samples_than_expected_fails(tmp_path):
 
 @pytest.mark.parametrize("corner, words", [
     ("tt", "offset_mv reads '2.0.1'"),
-    ("ss", "trimmed reads 'nan'"),
-    ("ff", "untrimmed = -0.01 V disagrees with untrimmed_mv"),
+    ("ss", "trimmed_mv reads 'nan'"),
+    ("ff", "trimmed_mv = -2.5 disagrees with offset_mv"),
     ("sf", "sample 1 was run without mismatch"),
     ("fs", "sample 1 prints offset_mv twice, as '2' and '2.5'"),
 ])

@@ -15,7 +15,7 @@ FIGURES = {
     "noise": ["irn_na"],
     "power": ["total_mw"],
     "comparator": ["offset_mv", "decision_ns"],
-    "calibration": ["offset_mv", "untrimmed_mv", "time_us", "average_lag_mv", "code"],
+    "calibration": ["offset_mv", "untrimmed_mv", "first_compare_mv", "time_us", "average_lag_mv", "code"],
     "op": ["headroom_peak_mv"],
     "op_devices": ["m5_margin_peak_mv"],
     "limamp": ["gain_db", "bw_mhz", "cin_ff", "offset_mv"],
