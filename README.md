@@ -35,7 +35,7 @@ A limiting amplifier (`limamp`) follows the front end. Four resistor-loaded PMOS
 
 ## Results
 
-`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit ad0778a, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell of the front end is drawn, and in every bench each of them is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The limiting amplifier is still a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
+`doc/datasheet.md` holds every figure with its corner and its source, from one `.ci/run` of commit 9123301, in which all eight configurations ended `SIGNOFF PASS`. The table below is its summary at the worst corner. Every leaf cell of the front end is drawn, and in every bench each of them is its layout, extracted by Magic with capacitance only, with estimated wire loads on the nets between the leaves. The limiting amplifier is still a schematic. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 105 C) and ff_cold (1.89 V, -40 C), with resistors and capacitors high at the slow corners and low at the fast one.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
@@ -49,10 +49,11 @@ A limiting amplifier (`limamp`) follows the front end. Four resistor-loaded PMOS
 | offset after trim | at most 6 mV | 0.40 | 0.48 (ff_cold) | calibration |
 | offset after trim, 10 mismatch samples at tt | at most 6 mV | 0.36 (worst sample) | | calibration |
 | offset after trim, 10 mismatch samples at ss_cold (own row) | at most 6 mV | | 1.52 (worst sample) | calibration |
-| offset before trim, reported | | -0.86; sigma 6.5 over 10 samples | -4.0 (ss_cold) | calibration |
+| offset before trim, settled at mid-code, reported | | -0.27; sigma 6.5 over 10 samples | -0.27 (ss_hot) | calibration |
+| output at mid-code at the first compare of the search, reported | | -0.86 | -4.0 (ss_cold) | calibration |
 | calibration time of the front end, reported | | 1.58 us | | calibration |
 | comparator offset, sigma of 30 signed samples | at most 1.5 mV | 1.03 in the receiver, 1.05 alone (`signoff/comparator.toml`) | | comparator |
-| power, dark input | at most 4.5 mW | 1.55 | | power |
+| power, dark input | at most 4.5 mW | 1.85 | | power |
 | bit errors on `outp - outn` over one PRBS-7 period at 10 uA after start-up and trim | 0 | 0 | 0 at every corner | system |
 | model transimpedance against the transistors | at most 10 % | 3.5 | | model |
 | model bandwidth against the transistors | at most 10 % | 4.6 | | model |
@@ -97,7 +98,7 @@ The leaves cover 22300 um2 together (`doc/figures/leaves_layout.png`). Nothing u
 
 The sensitivity row is out of reach in this architecture and stands in `signoff/pending` with its figure: the RGC's own noise sources alone would hold it above 2 uA pp at the narrowest band the bandwidth row allows (the analysis and three attempts are in `doc/failures.md`). The model's 3.12 uA pp at tt follows from 181 nA rms of noise at the decision (10 kHz to 3 GHz over the 20 MHz transimpedance), the trim residual of one part at three sigma (0.55 mV at the output, 0.09 uA at the input) and an eye factor of 0.87, most of whose loss is the 200 ns average's wander. The noise bench reads 156 to 192 nA to 3 GHz over the corners (ff_cold highest). The model's bandwidth error grew from 0.6 to 4.8 % as the leaves were drawn (1.9 % at tt with every leaf a schematic). Part of it is that the model takes each extracted coupling capacitance as one to ground, where the differential lines, and the post-amplifier's input and output, swing against each other.
 
-The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It takes every leaf's devices from its schematic and the wiring capacitance of every drawn leaf from its extraction. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`, from an earlier run on the schematic core). `make trim-yield` at commit feefe30 (the circuits and layouts of eab612e, whose later change only moved rail vias; not rerun since power-down and the limiting amplifier were added) ran the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 1.01 mV, the signed offset after the trim has a mean of 0.16 mV and a sigma of 0.35 mV, and the offset before the trim has a sigma of 8.3 mV (`doc/trim_yield.md`).
+The model (`model/`) is built on block runs at each corner and is compared with the transistors' own ac run in the same bench. It takes every leaf's devices from its schematic and the wiring capacitance of every drawn leaf from its extraction. It reproduces the paper's input-resistance, booster-gain and transimpedance equations beside the forms that this design needs (M2 in triode, body effect, R_G for the paper's ro7), and `make rin-sweep` sets its input resistance against a transistor sweep of booster width (`doc/rin_sweep.md`, from an earlier run on the schematic core). `make trim-yield` at commit 9123301 ran the start-up trim over 100 fixed-seed mismatch samples at tt: every sample ends within 0.72 mV, the signed offset after the trim has a mean of 0.10 mV and a sigma of 0.32 mV, and the settled offset before the trim a mean of -0.53 mV and a sigma of 8.3 mV (`doc/trim_yield.md`).
 
 The model also carries the limiting amplifier (`model/limamp.py`): the gain and band of each stage from its pair's gm, its output resistance and the capacitance on its output node, the input capacitance with the Miller part, the offset from the kit's Pelgrom terms, and the trim's step and reach. At tt it reads 41.5 dB and 770 MHz against the block bench's 40.7 dB and 697 MHz, about 10 % apart in each, and the step (0.263 against 0.266 mV) and input capacitance (48.6 against 48.7 fF) within 1 %. Part of the gain difference is ngspice's own: under the compatibility mode that the kit needs, an .ac reads about 0.13 dB a stage less than gm R from the same operating point (`doc/failures.md`), so those two rows are reported, not held. The trim reaches 4.5 sigma of the model's offset on either side of mid-code.
 
@@ -105,7 +106,7 @@ The trim's settle phase is sixteen clock cycles (640 ns). With eight, 3 to 7 of 
 
 The mismatch rows come from fixed seeds, and a change in the netlist deals every device a new draw. Over the sets of draws seen so far, the comparator's sigma of 30 samples read 0.75, 1.15, 0.83, 0.66, 0.83, 1.01, 1.05 and 1.03 mV, so its margin to 1.5 mV is smaller than one run suggests. Its offset no longer reaches the trimmed output: half the sum of the straight and the crossed offset has a sigma of about 0.12 mV, the resolution of the bench's ramp (comparator bench, `chopped_offset_mv`). Every trim DAC unit and the half unit are separate devices, so each draws its own mismatch. `make gain-mismatch` moved the input resistance at tt from 30.5 to 39.6 ohm over its 10 samples in an earlier run, against 32.5 ohm without mismatch, so a part at ss_hot could read somewhat above the nominal 53 ohm.
 
-At the crossed corners of `make crossed` at commit 3de7355 (`doc/crossed_corners.md`, the circuits of this release) every row of the specification is met. The bandwidth is 218 to 267 MHz there, the noise to 180 MHz at most 140 nA (ff_hot_low_supply) and the input resistance at most 48 ohm (fs_hot). At the 500 uA peak M5 stays saturated at every crossed corner, by 20 mV at fs_hot (op_devices, schematic); `make op` at the locked corners was not rerun after power-down was added (8 mV at ss_hot before). The limiting amplifier's gain misses its 38 dB budget at three hot crossed corners, 36.4 dB at ff_hot_low_supply the lowest, because at ss_hot the high resistors hide the loss of gm and output resistance with temperature. `data` is free of errors at ss_hot with room, but the margin is gone, so it stands in the pending list as `limamp-gain-hot` while the stage sizes are reworked.
+At the crossed corners of `make crossed` at commit 9123301 (`doc/crossed_corners.md`, the circuits of this release) every row of the specification is met. The bandwidth is 218 to 267 MHz there, the noise to 180 MHz at most 140 nA (ff_hot_low_supply) and the input resistance at most 48 ohm (fs_hot). At the 500 uA peak M5 stays saturated at every crossed corner, by 20 mV at fs_hot (op_devices, schematic); `make op` at the locked corners was not rerun after power-down was added (8 mV at ss_hot before). The limiting amplifier's gain misses its 38 dB budget when hot with typical or low resistors, because at ss_hot the high resistors hide the loss of gm and output resistance with temperature. It misses at three hot crossed corners (36.4 dB at ff_hot_low_supply, the lowest of the seven), and lowest of all at fast transistors, 1.89 V and 105 C with low resistors and capacitors: the locked ff pairing of resistors and capacitors, inside the stated supply and temperature ranges, which neither the locked nor the crossed corners run. `data` is free of errors at ss_hot with room, but the margin is gone, so it stands in the pending list as `limamp-gain-hot` while the stage sizes are reworked.
 
 ## Sign-off
 
@@ -120,7 +121,7 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `make system` | builds the netlists, the logic and the stimuli, then runs the whole circuit at tt in one chained run (power-up, both trims, PRBS-7 at 10 and 500 uA, 1010 at both, light off, power-down dark and lit, wake with data on the line) and prints its figures (`CORNER=ss_cold` for another corner) |
 | `make test` | the unit tests, the check of the kit's MIM rule on every drawn cell, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. The run of ad0778a took 31 minutes on 8 cores with other simulations running beside it, and the run of acf47bf, alone on the machine, 27 minutes 36 seconds with every configuration `SIGNOFF PASS` (`doc/failures.md`, "CI time"). Other targets:
+`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. The run of 9123301 took 46 minutes on 8 cores with the three simulations of `make trim-yield` running beside it, and the run of acf47bf, alone on the machine, 27 minutes 36 seconds, both with every configuration `SIGNOFF PASS` (`doc/failures.md`, "CI time"). Other targets:
 
 | command | what it does |
 |---|---|
