@@ -2,7 +2,7 @@
 """Calibration bench: the start-up trim in a transient, then the dark operating point of the same part.
 
 The first deck powers the receiver up and runs the trim logic in d_cosim. Icarus runs once in an
-ngspice session, so the operating points are decks of their own on the same header: the same seed
+ngspice session, so the operating points are a deck of their own on the same header: the same seed
 gives every device the same mismatch draw. The offset before the trim is the operating point at
 mid-code (code 32, half low) with settle low, where the averaging RC and the bias filters have
 settled. A second operating point at the code that the trim held checks that the two decks are
@@ -20,7 +20,6 @@ from model import blocks  # noqa: E402
 
 BENCHES = blocks.ROOT / "benches"
 TRANSIENT = ("first_compare_mv", "trimmed_mv", "offset_mv", "time_us", "average_lag_mv", "code")
-MID_CODE = 32.0
 # The held code's operating point and the transient's trimmed offset, read 1 us after settle
 # falls, differ by the filters' last recovery; another part differs by its own offset.
 AGREEMENT_MV = 0.5
@@ -53,13 +52,14 @@ def code_parameters(code):
     return parameters
 
 
-def operating_point(header, netlist, folder, code, name):
-    """Differential output in mV at a held code, settle low."""
+def operating_points(header, netlist, folder, code):
+    """Differential output in mV at mid-code and at the held code, settle low."""
     deck = comparator.compose((BENCHES / "calibration_op.sp").read_text(), blocks.ROOT, [header, netlist],
                               code_parameters(code))
-    log = blocks.run_ngspice(deck, folder, name)
+    log = blocks.run_ngspice(deck, folder, "operating_points")
     comparator.check_operating_point(log)
-    return blocks.read_figures(log, ["diff_mv"])["diff_mv"]
+    figures = blocks.read_figures(log, ["untrimmed_mv", "held_mv"])
+    return figures["untrimmed_mv"], figures["held_mv"]
 
 
 def main():
@@ -74,8 +74,7 @@ def main():
     figures = blocks.read_figures(log, TRANSIENT)
     code = held_code(figures["code"])
 
-    untrimmed_mv = operating_point(header, netlist, folder, MID_CODE, "operating_point_mid_code")
-    held_mv = operating_point(header, netlist, folder, code, "operating_point_held_code")
+    untrimmed_mv, held_mv = operating_points(header, netlist, folder, code)
     gap_mv = figures["trimmed_mv"] - held_mv
     if abs(gap_mv) > AGREEMENT_MV:
         raise ValueError(f"at the held code {code:g} the operating point reads {held_mv:.3f} mV against the"
