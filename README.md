@@ -121,7 +121,7 @@ On a fresh machine of this kind these two commands do all the set-up (a Python e
 | `make system` | builds the netlists, the logic and the stimuli, then runs the whole circuit at tt in one chained run (power-up, both trims, PRBS-7 at 10 and 500 uA, 1010 at both, light off, power-down dark and lit, wake with data on the line) and prints its figures (`CORNER=ss_cold` for another corner) |
 | `make test` | the unit tests, the check of the kit's MIM rule on every drawn cell, then `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. The run of 9123301 took 46 minutes on 8 cores with the three simulations of `make trim-yield` running beside it, and the run of acf47bf, alone on the machine, 27 minutes 36 seconds, both with every configuration `SIGNOFF PASS` (`doc/failures.md`, "CI time"). Other targets:
+`.ci/run` installs the Debian packages it needs and calls `make test`, then prints the pending list and the CPU time of each bench in each configuration. The run of 1be192c, alone on the machine's 8 cores, took 35 minutes 4 seconds with every configuration `SIGNOFF PASS`, over the 30-minute aim that the run of acf47bf met in 27 minutes 36 seconds (`doc/failures.md`, "CI time"; pending `ci-time`). Other targets:
 
 | command | what it does |
 |---|---|

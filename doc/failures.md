@@ -140,7 +140,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## CI time
 
-**The first whole CI run with the chained run took 39 minutes.** The chained run (1160 s of CPU a corner there), started after the eye and calibration runs, and the eye bench's 50 ps step (400 s a run) made it the longest path, and the leaves' configurations ran before the receiver's. Fix: the chained run is listed first, and ends 1.6 us after the wake instead of 3.1 us; the eye bench steps at most 0.2 ns, which reads within 0.3 % of eye height and 0.01 UI of width of the 50 ps run at tt and ff_cold (80 s a run); and `make signoff` runs the receiver's configuration beside the leaves' ones. The `.ci/run` of ad0778a then took 31 minutes 22 seconds, all eight configurations `SIGNOFF PASS`, with another worker's three simulations running beside it on the same 8 cores. signoff starts the benches in the order of their rows, not of the `[[bench]]` list, so the chained run still started about 4 minutes after the receiver's configuration, behind the eye and calibration runs. The `.ci/run` of acf47bf, with nothing else running, took 27 minutes 36 seconds, so CI is under its 30 minute aim with little room.
+**The first whole CI run with the chained run took 39 minutes.** The chained run (1160 s of CPU a corner there), started after the eye and calibration runs, and the eye bench's 50 ps step (400 s a run) made it the longest path, and the leaves' configurations ran before the receiver's. Fix: the chained run is listed first, and ends 1.6 us after the wake instead of 3.1 us; the eye bench steps at most 0.2 ns, which reads within 0.3 % of eye height and 0.01 UI of width of the 50 ps run at tt and ff_cold (80 s a run); and `make signoff` runs the receiver's configuration beside the leaves' ones. The `.ci/run` of ad0778a then took 31 minutes 22 seconds, all eight configurations `SIGNOFF PASS`, with another worker's three simulations running beside it on the same 8 cores. signoff starts the benches in the order of their rows, not of the `[[bench]]` list, so the chained run still started about 4 minutes after the receiver's configuration, behind the eye and calibration runs. The `.ci/run` of acf47bf, with nothing else running, took 27 minutes 36 seconds, so CI is under its 30 minute aim with little room. The `.ci/run` of 1be192c, also alone, took 35 minutes 4 seconds: its chained run started 8 minutes after the receiver's configuration and took 21.6 minutes. Not yet worked on (pending `ci-time`).
 
 ## Logic of power-down and the second search
 
