@@ -10,7 +10,6 @@ one part: it must agree with the transient's trimmed offset.
 """
 
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -23,17 +22,6 @@ TRANSIENT = ("first_compare_mv", "trimmed_mv", "offset_mv", "time_us", "average_
 # The held code's operating point and the transient's trimmed offset, read 1 us after settle
 # falls, differ by the filters' last recovery; another part differs by its own offset.
 AGREEMENT_MV = 0.5
-INCLUDE = re.compile(rf"^\.include ({re.escape(str(blocks.ROOT))}/\S+)$", re.M)
-
-
-def resolve_includes(deck):
-    """The project's include files inline, with $ROOT in them resolved, as signoff does for a plain
-    deck: ngspice leaves $ROOT in the logic's d_cosim path unread."""
-    def inline(match):
-        path = pathlib.Path(match[1])
-        text = path.read_text()
-        return text.replace("$ROOT", str(blocks.ROOT)) if "$ROOT" in text else match[0]
-    return INCLUDE.sub(inline, deck)
 
 
 def held_code(code):
@@ -69,7 +57,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     deck = comparator.compose((BENCHES / "calibration.sp").read_text(), blocks.ROOT, [header, netlist])
-    log = blocks.run_ngspice(resolve_includes(deck), folder, "transient")
+    log = blocks.run_ngspice(deck, folder, "transient")
     comparator.check_measures(log)
     figures = blocks.read_figures(log, TRANSIENT)
     code = held_code(figures["code"])

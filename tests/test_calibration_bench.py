@@ -26,13 +26,3 @@ def test_code_parameters():
     assert bench.code_parameters(31.5) == {"bit0": 1, "bit1": 1, "bit2": 1, "bit3": 1, "bit4": 1, "bit5": 0,
                                            "half_bit": 1}
 
-
-def test_includes_with_root_are_inlined():
-    logic = f".include {ROOT}/benches/include/logic.sp"
-    frontend = f".include {ROOT}/benches/include/frontend.sp"
-    deck = bench.resolve_includes(f"* title\n{logic}\n{frontend}\n.end\n")
-    # the logic's d_cosim path names the project's root; the front end has no $ROOT and stays an include
-    assert "$ROOT" not in deck
-    assert f'sim_args=["{ROOT}/build/rtl/calibration.vvp"]' in deck
-    assert logic not in deck
-    assert frontend in deck

@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 from lumen import comparator
@@ -43,6 +45,17 @@ def test_compose_puts_includes_after_the_title():
         ".param common_mode=0.5589137",
     ]
     assert ".include /project/x.sp" in deck
+
+
+def test_compose_inlines_includes_that_hold_root():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    deck = comparator.compose("* title\n.include $ROOT/benches/include/logic.sp\n"
+                              ".include $ROOT/benches/include/frontend.sp\n.end\n", root, [])
+    # the logic's d_cosim path names the project's root; the front end has no $ROOT and stays an include
+    assert "$ROOT" not in deck
+    assert f'sim_args=["{root}/build/rtl/calibration.vvp"]' in deck
+    assert f".include {root}/benches/include/logic.sp" not in deck
+    assert f".include {root}/benches/include/frontend.sp" in deck
 
 
 def test_compose_needs_a_title():
